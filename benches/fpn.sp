@@ -1,0 +1,39 @@
+fpn: compensated output at 10 pA and 10 nA, read on the frame after reset, one mismatch sample a run
+.include ../spice/photodiode.spice
+.include ../spice/logpv_readout.spice
+.include row_timing.spice
+
+* supplies and bench inputs
+vsupply vdd 0 {vdd}
+vdrive vdrv 0 {vdd}
+vground vss 0 0
+ireference vdd iref {iref}
+vcommon vcm_source 0 {vcm}
+rcommon vcm_source vcm 100
+vspeed fast_source 0 {fast * vdd}
+rspeed fast_source fast_q 1k
+.param vdd=1.8 vcm=0.9 iref=100n fast=1
+
+* column
+xpark col vdd vss bench_park
+xdim col vdd vss bench_row slot=1 iph=10p
+xbright col vdd vss bench_row slot=2 iph=10n
+ccol col vss 1p
+xphases phi1 phi2 phi3 vdrv vss row_phases slots=3
+xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+cout out vss 2p
+
+.param tread={tstart + tframe}
+.tran 10n {tread + 3 * trow + tclk} 0 {trow / 20}
+.meas tran out_10p_mv find v(out) at={tread + 2 * trow - tclk / 2}
+.meas tran out_10n_mv find v(out) at={tread + 3 * trow - tclk / 2}
+
+.control
+set num_threads=1
+save v(out)
+run
+let out_10p_mv = out_10p_mv * 1000
+let out_10n_mv = out_10n_mv * 1000
+print out_10p_mv out_10n_mv
+.endc
+.end

@@ -1,0 +1,24 @@
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import column_netlist  # noqa: E402
+
+
+class ColumnNetlist(unittest.TestCase):
+    def test_committed_file_is_current(self):
+        self.assertEqual((ROOT / "spice" / "logpv_column.spice").read_text(), column_netlist.netlist())
+
+    def test_every_row_has_pixel_and_driver(self):
+        text = column_netlist.netlist()
+        for row in (0, 31, 63):
+            self.assertIn(f"xrow{row} pd{row} col sel{row} sel_n{row} rst{row} vdd vss logpv_pixel", text)
+            self.assertIn(f"xdriver{row} sel{row} vss vss vdd vdd sel_n{row} sky130_fd_sc_hd__inv_1", text)
+        self.assertEqual(text.count("logpv_pixel\n"), 65)
+        self.assertNotIn(" m=", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
