@@ -12,6 +12,8 @@ vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
 vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast_q 1k
+* output steps of a few mV per decade need a tighter tolerance than the default
+.options reltol=1e-4
 .param vdd=1.8 vcm=0.9 iref=100n fast=1
 
 * column
@@ -24,16 +26,18 @@ xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 .param tread={tstart + tframe}
-.tran 10n {tread + 3 * trow + tclk} 0 {trow / 20}
-.meas tran out_10p_mv find v(out) at={tread + 2 * trow - tclk / 2}
-.meas tran out_10n_mv find v(out) at={tread + 3 * trow - tclk / 2}
+.csparam read_10p={tread + 2 * trow - tclk / 2}
+.csparam read_10n={tread + 3 * trow - tclk / 2}
+.tran 100n {tread + 3 * trow + tclk} 0 2u
 
 .control
 set num_threads=1
 save v(out)
 run
-let out_10p_mv = out_10p_mv * 1000
-let out_10n_mv = out_10n_mv * 1000
+meas tran out_10p find v(out) at=$&read_10p
+meas tran out_10n find v(out) at=$&read_10n
+let out_10p_mv = out_10p * 1000
+let out_10n_mv = out_10n * 1000
 print out_10p_mv out_10n_mv
 .endc
 .end

@@ -12,6 +12,8 @@ vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
 vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast_q 1k
+* output steps of a few mV per decade need a tighter tolerance than the default
+.options reltol=1e-4
 .param vdd=1.8 vcm=0.9 iref=100n fast=0
 
 * column, the row lit at 10 nA until its first frame is read
@@ -22,14 +24,17 @@ xphases phi1 phi2 phi3 vdrv vss row_phases slots=2
 xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
-.tran 10n {tstart + 3 * tframe + 2 * trow + tclk} 0 {trow / 20}
-.meas tran first_out find v(out) at={tstart + tframe + 2 * trow - tclk / 2}
-.meas tran settled_out find v(out) at={tstart + 3 * tframe + 2 * trow - tclk / 2}
-.meas tran error_mv param='abs(first_out - settled_out) * 1000'
+.csparam first_read={tstart + tframe + 2 * trow - tclk / 2}
+.csparam settled_read={tstart + 3 * tframe + 2 * trow - tclk / 2}
+.tran 100n {tstart + 3 * tframe + 2 * trow + tclk} 0 2u
 
 .control
 set num_threads=1
 save v(out)
 run
+meas tran first_out find v(out) at=$&first_read
+meas tran settled_out find v(out) at=$&settled_read
+let error_mv = abs(first_out - settled_out) * 1000
+print error_mv
 .endc
 .end

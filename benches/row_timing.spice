@@ -18,22 +18,44 @@
 * slot 0 parks col with the dummy row, slots 1 to N read the rows
 .param tstart=5u
 
-.subckt row_phases phi1 phi2 phi3 vdrv vss slots=2
-vphi1 p1_source vss pulse(0 {vdd} {tstart} {tedge} {tedge} {cyc_phi1 * tclk} {trow})
-vphi2 p2_source vss pulse(0 {vdd} {tstart + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {trow})
-vphi3 p3_source vss pulse(0 {vdd} {tstart + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {trow})
-vread read_source vss pulse(0 {vdd} {tstart - tclk} {tedge} {tedge} {slots * trow + tclk / 2} {tframe})
-vidle idle_source vss pulse({vdd} 0 {tstart - tclk} {tedge} {tedge} {slots * trow + tclk / 2} {tframe})
-rphi1 p1_source p1 1k
-rphi2 p2_source p2 1k
-rphi3 p3_source p3 1k
-rread read_source read 1k
-ridle idle_source idle 1k
+.subckt row_phases phi1 phi2 phi3 vdrv vss slots=2 hold=0
+* one pulse a slot and a frame, so that nothing switches between frames; series sources add, since the pulses never overlap
+vphi1_0 phi1_0 vss pulse(0 {0 < slots ? vdd : 0} {tstart + 0 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
+vphi1_1 phi1_1 phi1_0 pulse(0 {1 < slots ? vdd : 0} {tstart + 1 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
+vphi1_2 phi1_2 phi1_1 pulse(0 {2 < slots ? vdd : 0} {tstart + 2 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
+vphi1_3 phi1_3 phi1_2 pulse(0 {3 < slots ? vdd : 0} {tstart + 3 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
+vphi1_4 phi1_4 phi1_3 pulse(0 {4 < slots ? vdd : 0} {tstart + 4 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
+vphi1_5 phi1_5 phi1_4 pulse(0 {5 < slots ? vdd : 0} {tstart + 5 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
+vphi1_6 phi1_6 phi1_5 pulse(0 {6 < slots ? vdd : 0} {tstart + 6 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
+vphi1_7 phi1_source phi1_6 pulse(0 {7 < slots ? vdd : 0} {tstart + 7 * trow} {tedge} {tedge} {cyc_phi1 * tclk} {tframe})
 
-* phases run only while rows are read, and phi3 stays high between frames
-xphi1 p1 read vss vss vdrv vdrv phi1 sky130_fd_sc_hd__and2_1
-xphi2 p2 read vss vss vdrv vdrv phi2 sky130_fd_sc_hd__and2_1
-xphi3 p3 idle vss vss vdrv vdrv phi3 sky130_fd_sc_hd__or2_1
+vphi2_0 phi2_0 vss pulse(0 {0 < slots ? vdd : 0} {tstart + 0 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+vphi2_1 phi2_1 phi2_0 pulse(0 {1 < slots ? vdd : 0} {tstart + 1 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+vphi2_2 phi2_2 phi2_1 pulse(0 {2 < slots ? vdd : 0} {tstart + 2 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+vphi2_3 phi2_3 phi2_2 pulse(0 {3 < slots ? vdd : 0} {tstart + 3 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+vphi2_4 phi2_4 phi2_3 pulse(0 {4 < slots ? vdd : 0} {tstart + 4 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+vphi2_5 phi2_5 phi2_4 pulse(0 {5 < slots ? vdd : 0} {tstart + 5 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+vphi2_6 phi2_6 phi2_5 pulse(0 {6 < slots ? vdd : 0} {tstart + 6 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+vphi2_7 phi2_source phi2_6 pulse(0 {7 < slots ? vdd : 0} {tstart + 7 * trow + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframe})
+
+vphi3_0 phi3_0 vss pulse(0 {0 < slots - hold ? vdd : 0} {tstart + 0 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+vphi3_1 phi3_1 phi3_0 pulse(0 {1 < slots - hold ? vdd : 0} {tstart + 1 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+vphi3_2 phi3_2 phi3_1 pulse(0 {2 < slots - hold ? vdd : 0} {tstart + 2 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+vphi3_3 phi3_3 phi3_2 pulse(0 {3 < slots - hold ? vdd : 0} {tstart + 3 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+vphi3_4 phi3_4 phi3_3 pulse(0 {4 < slots - hold ? vdd : 0} {tstart + 4 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+vphi3_5 phi3_5 phi3_4 pulse(0 {5 < slots - hold ? vdd : 0} {tstart + 5 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+vphi3_6 phi3_6 phi3_5 pulse(0 {6 < slots - hold ? vdd : 0} {tstart + 6 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+vphi3_7 phi3_7 phi3_6 pulse(0 {7 < slots - hold ? vdd : 0} {tstart + 7 * trow + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframe})
+* with hold, phi3 rises for the last row and stays high, as the settling bench needs
+vphi3_idle phi3_source phi3_7 pulse({vdd} 0 {tstart - tclk} {tedge} {tedge} {hold > 0.5 ? (slots - 1) * trow + delay_phi3 + tclk : slots * trow + tclk / 2} {tframe})
+
+* kit buffers give the phase lines real edges
+rphi1 phi1_source phi1_in 1k
+rphi2 phi2_source phi2_in 1k
+rphi3 phi3_source phi3_in 1k
+xphi1 phi1_in vss vss vdrv vdrv phi1 sky130_fd_sc_hd__buf_2
+xphi2 phi2_in vss vss vdrv vdrv phi2 sky130_fd_sc_hd__buf_2
+xphi3 phi3_in vss vss vdrv vdrv phi3 sky130_fd_sc_hd__buf_2
 .ends
 
 .subckt bench_row col vdd vss slot=1 iph=10p

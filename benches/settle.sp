@@ -12,14 +12,15 @@ vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
 vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast_q 1k
+* output steps of a few mV per decade need a tighter tolerance than the default
+.options reltol=1e-4
 .param vdd=1.8 vcm=0.9 iref=100n fast=1
 
 * column
 xpark col vdd vss bench_park
 xrow col vdd vss bench_row slot=1 iph=10n
 ccol col vss 1p
-* the read window closes during the row's phi3, so that phi3 stays high from then on
-xphases phi1 phi2 phi3 vdrv vss row_phases slots={1 + (delay_phi3 + 2 * tclk) / trow}
+xphases phi1 phi2 phi3 vdrv vss row_phases slots=2 hold=1
 xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 

@@ -2,6 +2,8 @@ transfer: seven rows from 10 pA to 10 nA, read on the frame after their reset
 .include ../spice/photodiode.spice
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
+* output steps of a few mV per decade need a tighter tolerance than the default
+.options reltol=1e-4
 .param vdd=1.8 vcm=0.9 iref=100n fast=1
 
 * supplies and bench inputs
@@ -30,30 +32,33 @@ cout out vss 2p
 
 * second frame: each row has been reset and exposed for one frame
 .param tread={tstart + tframe}
-.tran 10n {tread + 8 * trow + tclk} 0 {trow / 20}
-.meas tran read_1_out find v(out) at={tread + 2 * trow - tclk / 2}
-.meas tran read_2_out find v(out) at={tread + 3 * trow - tclk / 2}
-.meas tran read_3_out find v(out) at={tread + 4 * trow - tclk / 2}
-.meas tran read_4_out find v(out) at={tread + 5 * trow - tclk / 2}
-.meas tran read_5_out find v(out) at={tread + 6 * trow - tclk / 2}
-.meas tran read_6_out find v(out) at={tread + 7 * trow - tclk / 2}
-.meas tran read_7_out find v(out) at={tread + 8 * trow - tclk / 2}
-
-* selection kick of the 10 pA row
-.meas tran pd_before find v(xrow1.pd) at={tread + trow - tclk}
-.meas tran pd_after find v(xrow1.pd) at={tread + trow + cyc_phi1 * tclk}
-.meas tran kick_mv param='(pd_after - pd_before) * 1000'
+.csparam tread={tread}
+.csparam trow={trow}
+.csparam tclk={tclk}
+.csparam phi1_end={tread + trow + cyc_phi1 * tclk}
+.tran 100n {tread + 8 * trow + tclk} 0 2u
 
 .control
 set num_threads=1
 save v(out) v(xrow1.pd)
 run
-echo "read_1_current = 1e-11"
-echo "read_2_current = 3.1623e-11"
-echo "read_3_current = 1e-10"
-echo "read_4_current = 3.1623e-10"
-echo "read_5_current = 1e-9"
-echo "read_6_current = 3.1623e-9"
-echo "read_7_current = 1e-8"
+
+* rows 1 to 7, half a decade apart from 10 pA
+let row = 1
+while row <= 7
+  let at = tread + (row + 1) * trow - tclk / 2
+  meas tran out_now find v(out) at=$&at
+  let current = 1e-11 * 10 ^ ((row - 1) / 2)
+  echo read_{$&row}_current = $&current
+  echo read_{$&row}_out = $&out_now
+  let row = row + 1
+end
+
+* selection kick of the 10 pA row
+let before = tread + trow - tclk
+meas tran pd_before find v(xrow1.pd) at=$&before
+meas tran pd_after find v(xrow1.pd) at=$&phi1_end
+let kick_mv = (pd_after - pd_before) * 1000
+print kick_mv
 .endc
 .end

@@ -11,6 +11,15 @@ class ColumnNetlist(unittest.TestCase):
     def test_committed_file_is_current(self):
         self.assertEqual((ROOT / "spice" / "logpv_column.spice").read_text(), column_netlist.netlist())
 
+    def test_committed_light_is_current(self):
+        self.assertEqual((ROOT / "benches" / "column_light.spice").read_text(), column_netlist.light())
+
+    def test_light_spans_three_decades(self):
+        lines = column_netlist.light().split("\n")
+        self.assertIn("xdiode0 pd0 vss photodiode iph=1.000000e-11", lines)
+        self.assertIn("xdiode63 pd63 vss photodiode iph=1.000000e-08", lines)
+        self.assertIn("xdiode21 pd21 vss photodiode iph=1.000000e-10", lines)
+
     def test_every_row_has_pixel_and_driver(self):
         text = column_netlist.netlist()
         for row in (0, 31, 63):

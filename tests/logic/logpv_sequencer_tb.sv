@@ -70,6 +70,7 @@ module logpv_sequencer_tb;
     int          expected_row;
     int          evaluated_row;
     bit          in_frame;
+    bit          waking;
     bit          started;
     int          frame_start;
     int          frame_end;
@@ -95,6 +96,7 @@ module logpv_sequencer_tb;
         expected_row = 0;
         evaluated_row = -1;
         in_frame = 1'b0;
+        waking = 1'b1;
         started = 1'b0;
         speed_changed = 1'b0;
         run_low_cycle = cycle;
@@ -114,9 +116,15 @@ module logpv_sequencer_tb;
 
         if (!rst_n) begin
             if (sel !== '0 || rst_row !== '0 || park !== 1'b0 || phi1 !== 1'b0 || phi2 !== 1'b0 ||
-                phi3 !== 1'b1 || fast_q !== 1'b0 || valid !== 1'b0)
+                phi3 !== 1'b0 || fast_q !== 1'b0 || valid !== 1'b0)
                 fail("outputs not at their reset values during reset");
             clear_checker();
+        end else if (waking) begin
+            if (sel != '0 || rst_row != '0 || park || phi1 || phi2 || valid || fast_q)
+                fail("activity before the sequencer is idle after reset");
+            if (phi3)
+                waking = 1'b0;
+            run_low_cycle = run ? run_low_cycle : cycle;
         end else begin
             if (!run)
                 run_low_cycle = cycle;
@@ -195,6 +203,16 @@ module logpv_sequencer_tb;
                     fail("park outlasts phi2");
             end
 
+            // speed pin
+            if (fast_q != prev_fast_q) begin
+                if (in_frame || !prev_phi3 || !phi3 && SETTLE_CYCLES != 0)
+                    fail("fast_q changed inside a frame");
+                if (fast_q != fast)
+                    fail("fast_q differs from the requested speed");
+                speed_changed = 1'b1;
+                speed_change_cycle = cycle;
+            end
+
             // evaluation
             if (phi3 && !prev_phi3) begin
                 phi3_rise = cycle;
@@ -241,16 +259,6 @@ module logpv_sequencer_tb;
             if (valid && prev_valid && row != prev_row)
                 fail("row changed inside the valid window");
 
-            // speed pin
-            if (fast_q != prev_fast_q) begin
-                if (in_frame || !phi3 || !prev_phi3)
-                    fail("fast_q changed inside a frame");
-                if (fast_q != fast)
-                    fail("fast_q differs from the requested speed");
-                speed_changed = 1'b1;
-                speed_change_cycle = cycle;
-            end
-
             if (phase_now != 0) begin
                 last_phase_cycle = cycle;
                 last_phase = phase_now;
@@ -272,6 +280,8 @@ module logpv_sequencer_tb;
         int expected;
         if (cycle - run_low_cycle < 3)
             fail("frame started while run was low");
+        if (fast_q != fast)
+            fail("frame runs at a speed other than the one requested");
         if (started && rows_read != ROWS)
             fail($sformatf("previous frame read %0d rows", rows_read));
         if (started && run_low_cycle < frame_start) begin
@@ -313,6 +323,7 @@ module logpv_sequencer_tb;
         // reset with run low
         repeat (5) @(posedge clk);
         rst_n = 1'b1;
+        @(posedge phi3);
         expect_idle(20);
 
         // frames in fast mode after a speed change from reset
@@ -341,7 +352,7 @@ module logpv_sequencer_tb;
         repeat (7) @(posedge clk);
         #20 rst_n = 1'b0;
         #1;
-        if (sel !== '0 || rst_row !== '0 || phi1 !== 1'b0 || phi2 !== 1'b0 || phi3 !== 1'b1 ||
+        if (sel !== '0 || rst_row !== '0 || phi1 !== 1'b0 || phi2 !== 1'b0 || phi3 !== 1'b0 ||
             valid !== 1'b0 || fast_q !== 1'b0)
             fail("asynchronous reset did not clear the outputs");
         repeat (3) @(posedge clk);

@@ -1,0 +1,64 @@
+LOGIC_RTL := rtl/logpv_sequencer.sv
+LOGIC_COSIM_RTL := $(LOGIC_RTL) rtl/logpv_sequencer_cosim.sv
+LOGIC_IVERILOG := iverilog -g2012 -Wall
+LOGIC_TB := tests/logic/logpv_sequencer_tb.sv
+LOGIC_RESET_TB := tests/logic/logpv_sequencer_reset_tb.sv
+LOGIC_COSIM := build/cosim/logpv_drive_frame.so build/cosim/logpv_drive_column.so
+
+# bench variants: rows, frame cycles, settle cycles, frames
+LOGIC_SHORT := 4 2500 200 3
+LOGIC_OVERRUN := 3 100 7 3
+LOGIC_NO_SETTLE := 1 300 0 2
+LOGIC_DEFAULT := 64 50000 200 1
+
+logic_params = -P logpv_sequencer_tb.ROWS=$(word 1,$(1)) -P logpv_sequencer_tb.FRAME_CYCLES=$(word 2,$(1)) \
+	-P logpv_sequencer_tb.SETTLE_CYCLES=$(word 3,$(1)) -P logpv_sequencer_tb.FRAMES=$(word 4,$(1))
+
+.PHONY: logic-test logic-lint logic-bench logic-reset cosim
+
+logic-test: logic-lint logic-bench logic-reset
+
+logic-lint: $(LOGIC_COSIM_RTL)
+	yosys -q -p 'read_slang $(LOGIC_RTL); hierarchy -check -top logpv_sequencer; proc; check -assert'
+
+logic-bench: build/logic/short.vvp build/logic/overrun.vvp build/logic/no_settle.vvp build/logic/default.vvp
+	@for variant in $^; do echo "$$variant"; vvp -n $$variant || exit 1; done
+
+logic-reset: build/logic/reset.vvp
+	vvp -n $<
+
+build/logic/short.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_SHORT)) -o $@ $^
+
+build/logic/overrun.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_OVERRUN)) -o $@ $^
+
+build/logic/no_settle.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_NO_SETTLE)) -o $@ $^
+
+build/logic/default.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_DEFAULT)) -o $@ $^
+
+build/logic/reset.vvp: $(LOGIC_RTL) $(LOGIC_RESET_TB)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) -o $@ $^
+
+# co-simulation libraries for ngspice's d_cosim, built by its Verilator script
+cosim: $(LOGIC_COSIM)
+
+COSIM_ROWS_frame := 4
+COSIM_ROWS_column := 64
+COSIM_PORTS := VL_DATA(,lines_0,30,0) VL_DATA(,lines_1,30,0) VL_DATA(,lines_2,30,0) VL_DATA(,lines_3,30,0) VL_DATA(,lines_4,30,0)
+
+# the shim maps d_cosim's nodes in the order of outputs.h, so that order is checked
+build/cosim/logpv_drive_%.so: $(LOGIC_COSIM_RTL)
+	@rm -rf build/cosim/$* && mkdir -p build/cosim/$*
+	cd build/cosim/$* && ngspice -- vlnggen --timing --top-module logpv_sequencer_cosim \
+		-GROWS=$(COSIM_ROWS_$*) $(abspath $(LOGIC_COSIM_RTL)) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	test "$$(grep VL_DATA build/cosim/$*/_obj_dir/outputs.h | tr '\n' ' ')" = "$(COSIM_PORTS) "
+	test "$$(grep VL_DATA build/cosim/$*/_obj_dir/inputs.h)" = "VL_DATA(8,request,1,0)"
+	mv build/cosim/$*/.so $@
