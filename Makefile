@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 -include logic.mk
 
 .PHONY: all netlist test signoff check demo clean
-all: netlist
+all: netlist cosim
 
 netlist: $(NETLISTS)
 
@@ -16,7 +16,7 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@test -s $@
 
-test: netlist
+test: all logic-test
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 signoff: all

@@ -14,7 +14,7 @@ C {iopin.sym} -700 -60 0 0 {name=p12 lab=vss}
 T {follower and drain switch} -150 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=Mfollower
 W=0.42
-L=0.35
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,10 +29,11 @@ C {lab_pin.sym} -20 -200 0 0 {name=p15 lab=pd}
 C {lab_pin.sym} 20 -230 0 1 {name=p16 lab=s}
 C {lab_pin.sym} 20 -170 0 1 {name=p17 lab=drain}
 C {lab_pin.sym} 20 -200 0 1 {name=p18 lab=s}
-T {minimum area, its gate charge kicks pd at selection} 40 -160 0 0 0.2 0.2 {}
+T {minimum width, its gate charge kicks pd at selection. L 0.5 keeps
+the dark level high enough at ff 70 C for the follower to stay saturated} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mdrain
 W=0.42
-L=0.15
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -47,7 +48,7 @@ C {lab_pin.sym} -20 0 0 0 {name=p21 lab=sel}
 C {lab_pin.sym} 20 -30 0 1 {name=p22 lab=drain}
 C {lab_pin.sym} 20 30 0 1 {name=p23 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=p24 lab=vss}
-T {small, carries only the load current} 40 40 0 0 0.2 0.2 {}
+T {L 1, so that its off current holds s through a 5 ms frame at 70 C} 40 40 0 0 0.2 0.2 {}
 T {the drain opens with sel so that s keeps its level between reads
 instead of draining, which cuts the selection kick on pd} -150 90 0 0 0.2 0.2 {}
 T {select pair} 450 -330 0 0 0.2 0.2 {}
@@ -108,10 +109,10 @@ C {lab_pin.sym} 20 320 0 1 {name=p44 lab=pd}
 C {lab_pin.sym} 20 380 0 1 {name=p45 lab=vss}
 C {lab_pin.sym} 20 350 0 1 {name=p46 lab=vss}
 T {long, off current near 0.3 pA at ff 70 C} 40 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 350 0 0 {name=Cpd model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 350 0 0 {name=Cpd model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 320 0 1 {name=p49 lab=pd}
 C {lab_pin.sym} 450 380 0 1 {name=p50 lab=vss}
-T {35 fF, holds the selection kick
+T {about 55 fF, holds the selection kick
 under 6 mV at 10 pA} 465 390 0 0 0.2 0.2 {}
 T {wire loads, estimated} -150 500 0 0 0.2 0.2 {}
 C {capa.sym} 0 600 0 0 {name=Cwire_pd

@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification found two more cases (C1 and C2). Each finding below names its failing case, the fix that the design carries, and the run or row that covers it. Status is as of the sign-off run recorded in the README, at the typical corner and at the two corners of the locked limits, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R1
+     - With the load always on, col rises to vdd between reads, and selecting a 10 pA row then pulls about 0.1 V out of pd (106 mV/dec and 27 mV deviation at tt fast).
+     - serious
+     - The load in logpv_sample_hold is switched by a NOR of phi1 and phi2, so col holds the last dark level between reads.
+     - transfer (kick_mv, row selection_kick), log_slope, log_deviation, fpn_10p, column_read
+     - fixed, rows met
+   * - R2
+     - With the select switch in the follower drain, every read swings the source and n-well of every unselected follower, and dim rows drift by up to 30 mV.
+     - serious
+     - The select pair sits between the follower source and col, and a second switch on sel opens the follower drain, so an unselected follower floats with its gate.
+     - frame (drift_mv of the unselected 10 pA row), column_read
+     - fixed, drift under 0.01 mV at tt
+   * - R3
+     - A local phi3 made from phi1 and phi2 is also high in the gap between them and mixes the fresh signal with the previous row.
+     - serious
+     - The sequencer drives phi3, which rises a cycle after phi2 falls and falls a cycle before the next phi1.
+     - Icarus bench of the sequencer (order, exclusion, one-cycle gaps), frame_read, log_slope
+     - fixed, rows met
+   * - R4
+     - The only configuration is of kind models, so the extracted settle rows and a layout fault can't be judged.
+     - serious
+     - Each drawn block gets a configuration of kind analog and its layout key.
+     - settle_fast, settle_slow on the extracted netlist, lvs
+     - open: nothing is drawn yet, and the settle rows are judged on the schematic (listed in signoff/pending)
+   * - R5
+     - A 10 MHz clock as an ngspice source makes two 5 ms frames take 7 to 19 minutes.
+     - serious for CI time
+     - The clock and reset are generated inside the co-simulated sequencer, the phase sources of the other benches pulse only in the slots of a frame, and the column run stops at the 64th read.
+     - CPU time table in doc/cpu_time.rst
+     - fixed, frame run under 20 s and column run under 5 minutes
+   * - R6
+     - Fold sources that carry less than the tail let the output-side fold node collapse during evaluation, and settling is about 0.8 us against a 0.65 us budget.
+     - minor
+     - Each fold source is 27 units against a tail of 25 units, so it carries the tail plus the output branch.
+     - settle (fast_us, slow_us, and fold_fast_v and fold_slow_v, the lowest output-side fold node in evaluation)
+     - fixed, rows met
+   * - R7
+     - With evaluation as the last step of a row, valid lasts one cycle.
+     - minor
+     - valid runs from the end of evaluation until the next phi2 rises.
+     - Icarus bench (width and position of valid), frame (hold_N_mv, the output sampled early and late in the window)
+     - fixed
+   * - R8
+     - A select pfet in the follower's well forward-biases when a bright row lifts col above a dim pixel's source.
+     - minor
+     - The select pfet sits in its own n-well on vdd. It is a low-threshold device, because a standard one does not pass the upper signal range at ss.
+     - frame (drift_mv)
+     - fixed
+   * - C1
+     - After deselection a follower drains its own source, so one frame later s must rise by about 0.5 V and the 10 pA row reads with a kick of 22 mV (pixel bench, tt and ss, second read after 5 ms). Transfer and fpn read from the operating point would not see it.
+     - serious
+     - A sel-driven switch in the follower drain, 1 um long, keeps s at its last level, and about 55 fF of MIM on pd brings the kick under 6 mV at every corner. Transfer, fpn and frame read on the second frame, after reset and a 5 ms exposure.
+     - selection_kick (kick_mv at most 6 mV), transfer, fpn, frame
+     - held for the plan, fixed
+   * - C2
+     - Between frames col floats, and leakage moves it. With minimum-length load switches col reached 1.86 V in a 5 ms idle at ff and 70 C, and the next read kicked pd by minus 150 mV.
+     - serious
+     - The load switch devices are 1 um long, and the sequencer parks col at the dark level before each frame by selecting a dummy row with its follower gate on vss, together with phi2.
+     - idle_read (idle.error_mv, the first read of a 10 pA row from the operating point against the next frame), Icarus bench (park step)
+     - held for the plan, fixed

@@ -1,0 +1,36 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import cpu_table  # noqa: E402
+
+
+class CpuTable(unittest.TestCase):
+    def test_sums_and_picks_longest_either_order(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for point, seconds in (("tt_fast_0", 12.5), ("tt_fast_1", 30.0), ("ss_cold_fast_0", 4.0)):
+                Path(folder, "transfer", point).mkdir(parents=True)
+                Path(folder, "transfer", point, "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+            found = cpu_table.run_times(folder)
+            self.assertEqual(sorted(time for _, time in found["transfer"]), [4.0, 12.5, 30.0])
+            row = [line for line in cpu_table.table(found, "x").split("\n") if line.startswith("transfer")][0].split()
+            self.assertEqual(row[1:], ["3", "12.5", "30.0", "46.5"])
+
+    def test_alter_runs_add_up(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "settle", "tt").mkdir(parents=True)
+            Path(folder, "settle", "tt", "run.log").write_text(
+                "Total analysis time (seconds) = 2\nTotal analysis time (seconds) = 3\n")
+            self.assertEqual(cpu_table.run_times(folder)["settle"], [("tt", 5.0)])
+
+    def test_log_without_time_is_left_out(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "frame", "tt").mkdir(parents=True)
+            Path(folder, "frame", "tt", "run.log").write_text("Error: something\n")
+            self.assertEqual(cpu_table.run_times(folder), {})
+
+
+if __name__ == "__main__":
+    unittest.main()
