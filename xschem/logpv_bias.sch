@@ -283,8 +283,8 @@ C {lab_pin.sym} 1460 430 0 1 {name=l55 lab=load_fast}
 C {lab_pin.sym} 1460 400 0 1 {name=l56 lab=vss}
 T {W=1 L=0.15: drain switch, its drop is small against Vds} 1550 388 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2160 400 0 0 {name=Mvbp_load
-W=1
-L=4
+W=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -300,7 +300,7 @@ C {lab_pin.sym} 2140 400 0 0 {name=l57 lab=vbp_load}
 C {lab_pin.sym} 2180 370 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 2180 430 0 1 {name=l59 lab=vbp_load}
 C {lab_pin.sym} 2180 400 0 1 {name=l60 lab=vdd}
-T {W=1 L=4: one unit of the follower load} 2270 388 0 0 0.18 0.18 {}
+T {W=4 L=2: one unit of the follower load, wide for headroom} 2270 388 0 0 0.18 0.18 {}
 T {wire loads} -60 690 0 0 0.4 0.4 {}
 C {capa.sym} 0 800 0 0 {name=Cwire1 m=1 value=5f footprint=1206 device="wire load"}
 C {lab_pin.sym} 0 770 0 1 {name=l61 lab=iref}

@@ -230,10 +230,11 @@ C {lab_pin.sym} 1020 -510 0 1 {name=p84 lab=load_on}
 C {lab_pin.sym} 1020 -450 0 1 {name=p85 lab=vss}
 C {lab_pin.sym} 1020 -480 0 1 {name=p86 lab=vss}
 T {minimum logic} 1040 -440 0 0 0.2 0.2 {}
-T {follower load, three bias units} -500 -180 0 0 0.2 0.2 {}
+T {follower load, three bias units wide enough
+to stay saturated below col at 1.24 V (ss, 1.62 V)} -500 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -100 0 0 {name=Mload1
-W=1
-L=4
+W=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,8 +251,8 @@ C {lab_pin.sym} -380 -70 0 1 {name=p92 lab=load}
 C {lab_pin.sym} -380 -100 0 1 {name=p93 lab=vdd}
 T {bias generator unit} -360 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -150 -100 0 0 {name=Mload2
-W=1
-L=4
+W=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -268,8 +269,8 @@ C {lab_pin.sym} -130 -70 0 1 {name=p98 lab=load}
 C {lab_pin.sym} -130 -100 0 1 {name=p99 lab=vdd}
 T {bias generator unit} -110 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=Mload3
-W=1
-L=4
+W=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,8 +324,9 @@ C {lab_pin.sym} 870 -130 0 1 {name=p116 lab=load}
 C {lab_pin.sym} 870 -70 0 1 {name=p117 lab=col}
 C {lab_pin.sym} 870 -100 0 1 {name=p118 lab=vdd}
 T {long, as the nfet} 890 -60 0 0 0.2 0.2 {}
-T {sample and crowbar switches} -500 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 150 0 0 {name=Ms1_n
+T {sample and crowbar switches, lvt so that they conduct
+at mid-range col at ss 1.62 V} -500 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 150 0 0 {name=Ms1_n
 W=1
 L=0.15
 nf=1
@@ -335,16 +337,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} -420 150 0 0 {name=p122 lab=phi1}
 C {lab_pin.sym} -380 120 0 1 {name=p123 lab=col}
 C {lab_pin.sym} -380 180 0 1 {name=p124 lab=sig}
 C {lab_pin.sym} -380 150 0 1 {name=p125 lab=vss}
 T {same as s2, so injection matches} -360 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -150 150 0 0 {name=Ms1_p
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -150 150 0 0 {name=Ms1_p
 W=2
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,14 +355,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} -170 150 0 0 {name=p128 lab=phi1_n}
 C {lab_pin.sym} -130 120 0 1 {name=p129 lab=col}
 C {lab_pin.sym} -130 180 0 1 {name=p130 lab=sig}
 C {lab_pin.sym} -130 150 0 1 {name=p131 lab=vdd}
 T {same as s2, so injection matches} -110 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 150 0 0 {name=Ms2_n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 150 0 0 {name=Ms2_n
 W=1
 L=0.15
 nf=1
@@ -371,16 +373,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 180 150 0 0 {name=p134 lab=phi2}
 C {lab_pin.sym} 220 120 0 1 {name=p135 lab=col}
 C {lab_pin.sym} 220 180 0 1 {name=p136 lab=drk}
 C {lab_pin.sym} 220 150 0 1 {name=p137 lab=vss}
 T {same as s1} 240 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 450 150 0 0 {name=Ms2_p
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 150 0 0 {name=Ms2_p
 W=2
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -389,14 +391,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 430 150 0 0 {name=p140 lab=phi2_n}
 C {lab_pin.sym} 470 120 0 1 {name=p141 lab=col}
 C {lab_pin.sym} 470 180 0 1 {name=p142 lab=drk}
 C {lab_pin.sym} 470 150 0 1 {name=p143 lab=vdd}
 T {same as s1} 490 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=Ms3_n
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 150 0 0 {name=Ms3_n
 W=1
 L=0.15
 nf=1
@@ -407,16 +409,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 780 150 0 0 {name=p146 lab=phi3}
 C {lab_pin.sym} 820 120 0 1 {name=p147 lab=sig}
 C {lab_pin.sym} 820 180 0 1 {name=p148 lab=drk}
 C {lab_pin.sym} 820 150 0 1 {name=p149 lab=vss}
 T {as s1 and s2} 840 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1050 150 0 0 {name=Ms3_p
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 150 0 0 {name=Ms3_p
 W=2
-L=0.15
+L=0.35
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -425,7 +427,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 1030 150 0 0 {name=p152 lab=phi3_n}
 C {lab_pin.sym} 1070 120 0 1 {name=p153 lab=sig}

@@ -1,0 +1,76 @@
+# Log-PV light-sensing column for SKY130
+
+This IP is one column of 64 logarithmic pixels with its readout, for SKY130 microcontrollers. Each pixel is a Log-PV photoreceptor: a p+/n-well photodiode works in photovoltaic mode, so its open-circuit voltage follows the log of the light at about 60 mV per decade with no integration. A row is read twice. The first read takes the open-circuit voltage through a pfet_01v8_lvt follower, then a reset switch shorts the diode and the second read takes the dark reference through the same follower. A switched-capacitor stage subtracts the two on chip, so the follower threshold and the column offsets cancel, and drives an output that falls as light rises. A SystemVerilog sequencer drives the rows and the column phases, and a bias generator mirrors a 100 nA reference into a slow (about 2 uA) and a fast (about 14 uA) mode.
+
+```
+        sel[k] rst[k]          phi1 phi2 phi3              phi2
+           |     |               |    |    |                |
+ pd[k] -> logpv_pixel[k] -col-> logpv_sample_hold --x--> logpv_fpn ----> out (2 pF)
+ (photo-    x64, plus a   1 pF   load, C_sig, C_dark,    logpv_ota, C_f,
+  diode)    dummy row            crowbar S3              auto-zero
+                                        ^                    ^
+ iref (100 nA), fast_q ----------> logpv_bias --------------+
+ run, fast --> logpv_sequencer --> sel, rst_row, park, phi1, phi2, phi3, fast_q, row, valid
+```
+
+The output is out = vcm - G (V_sig - V_dark), with G = (C_dark / C_f) C_sig / (C_sig + C_dark) near 1.1. The signal is held on C_sig and joined to C_dark by a crowbar switch in evaluation, so the output falls with light although the signal is read first.
+
+## Results
+
+Every figure below comes from one run of the sign-off tool, `signoff run signoff/column.toml` on commit RUN_COMMIT (run R2, 2026-12-21), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), on the schematic netlists (no layout is drawn yet). The worst value over the corners and modes is given.
+
+RESULTS_TABLE
+
+Figures marked open are listed in signoff/pending with their reason. The CPU time of each bench run is in doc/cpu_time.rst.
+
+## Ports of logpv_column
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iref | in | 100 nA reference current, sunk by the bias generator |
+| vcm | in | 0.9 V common mode of the FPN stage |
+| fast_q | in | speed: low for slow mode, high for fast mode |
+| park | in | selects the dummy row, whose follower gate is on vss, to set col to the dark level before a frame |
+| phi1, phi2, phi3 | in | signal read, dark read with auto-zero, evaluation; never two high together |
+| sel0 to sel63, rst0 to rst63 | in | row select and pixel reset, 1.8 V logic |
+| pd0 to pd63 | analog | photodiode anodes (the diode cathode is on vss) |
+| out | out | compensated output, valid from the end of evaluation until the next phi2 |
+
+## Row timing
+
+The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col with the dummy row and phi2, reads the rows in order, and idles to the frame period (5 ms by default). Between frames phi3 stays high.
+
+| step (cycles) | fast | slow |
+|---|---|---|
+| sel and phi1 (signal read, load on) | 15 | 150 |
+| gap | 1 | 5 |
+| rst and phi2 (dark read, auto-zero, load on) | 10 | 100 |
+| gap, then sel and rst fall | 1 | 5 |
+| phi3 (evaluation), valid after 11 or 110 cycles | 11 | 115 |
+| gap | 1 | 5 |
+| row | 39 (3.9 us) | 380 (38 us) |
+
+## Files
+
+| folder | contents |
+|---|---|
+| xschem | leaf cells: logpv_pixel, logpv_sample_hold, logpv_ota, logpv_fpn, logpv_bias |
+| spice | logpv_readout and logpv_column, the bench photodiode, and the co-simulation harness of the sequencer |
+| rtl | logpv_sequencer and its co-simulation wrapper |
+| benches | ngspice testbenches, one a row group |
+| scripts | log fit, output steps and settling time of the benches, the column netlist writer and the CPU table |
+| tests | unit tests of the scripts, the Icarus tests of the sequencer, and test inputs |
+| signoff | the sign-off configuration, the locked limits and the list of open items |
+| doc | the design review and the notes on design failures |
+
+## Building and checking
+
+The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A PDK under $PDK_ROOT.
+
+```
+make demo     # reads a frame at typical and prints the outputs
+make check    # what CI runs: netlists, co-simulation libraries, tests, then signoff run
+```
+
+The sequencer runs inside ngspice through d_cosim with ngspice's Verilator shim. The Icarus shim was tried first, but it prints an error after every time step that ngspice rejects (doc/notes/cosim-time-reversal.rst). ngspice lower-cases the path of the co-simulation library, so the project must sit in a path with no capitals.
