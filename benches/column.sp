@@ -65,5 +65,6 @@ while read <= 64
   echo read_{$&read}_out = $&out_early
   let read = read + 1
 end
+rusage time
 .endc
 .end

@@ -42,5 +42,6 @@ tran 10n $&tto 0 $&tmax
 meas tran slow_supply avg i(vsupply) from=$&tfrom to=$&tto
 let slow_ua = -slow_supply * 1e6
 print slow_ua
+rusage time
 .endc
 .end

@@ -3,6 +3,10 @@ fpn: compensated output at 10 pA and 10 nA, read on the frame after reset, one m
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
 
+* output steps of a few mV per decade need a tighter tolerance than the default
+.options reltol=1e-4
+.param vdd=1.8 vcm=0.9 iref=100n fast=1
+
 * supplies and bench inputs
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
@@ -12,9 +16,6 @@ vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
 vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast_q 1k
-* output steps of a few mV per decade need a tighter tolerance than the default
-.options reltol=1e-4
-.param vdd=1.8 vcm=0.9 iref=100n fast=1
 
 * column
 xpark col vdd vss bench_park
@@ -39,5 +40,6 @@ meas tran out_10n find v(out) at=$&read_10n
 let out_10p_mv = out_10p * 1000
 let out_10n_mv = out_10n * 1000
 print out_10p_mv out_10n_mv
+rusage time
 .endc
 .end

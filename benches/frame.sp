@@ -74,5 +74,6 @@ meas tran pd_start find v(pd3) at=frame_start
 meas tran pd_done find v(pd3) at=bright_done
 let drift_mv = (pd_done - pd_start) * 1000
 print drift_mv
+rusage time
 .endc
 .end

@@ -39,5 +39,6 @@ meas tran first_out find v(out) at=$&first_read
 meas tran second_out find v(out) at=$&second_read
 let error_mv = abs(first_out - second_out) * 1000
 print error_mv
+rusage time
 .endc
 .end

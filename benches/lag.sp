@@ -3,6 +3,10 @@ lag: 10 nA for a frame, then 10 pA; first read after one reset against the settl
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
 
+* output steps of a few mV per decade need a tighter tolerance than the default
+.options reltol=1e-4
+.param vdd=1.8 vcm=0.9 iref=100n fast=0
+
 * supplies and bench inputs
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
@@ -12,9 +16,6 @@ vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
 vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast_q 1k
-* output steps of a few mV per decade need a tighter tolerance than the default
-.options reltol=1e-4
-.param vdd=1.8 vcm=0.9 iref=100n fast=0
 
 * column, the row lit at 10 nA until its first frame is read
 xpark col vdd vss bench_park
@@ -36,5 +37,6 @@ meas tran first_out find v(out) at=$&first_read
 meas tran settled_out find v(out) at=$&settled_read
 let error_mv = abs(first_out - settled_out) * 1000
 print error_mv
+rusage time
 .endc
 .end

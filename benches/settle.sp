@@ -3,6 +3,10 @@ settle: one row at 10 nA after a dark park, evaluated in fast then slow mode
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
 
+* output steps of a few mV per decade need a tighter tolerance than the default
+.options reltol=1e-4
+.param vdd=1.8 vcm=0.9 iref=100n fast=1
+
 * supplies and bench inputs
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
@@ -12,9 +16,6 @@ vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
 vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast_q 1k
-* output steps of a few mV per decade need a tighter tolerance than the default
-.options reltol=1e-4
-.param vdd=1.8 vcm=0.9 iref=100n fast=1
 
 * column
 xpark col vdd vss bench_park
@@ -42,5 +43,6 @@ tran 5n $&tstop 0 $&tmax
 meas tran phi3_slow_s when v(phi3)=$&half rise=2
 meas tran fold_slow_v min v(xreadout.xfpn.xamp.foldn) from=$&phi3_slow_s to=$&tstop
 wrdata settle_slow.dat v(out)
+rusage time
 .endc
 .end

@@ -115,5 +115,6 @@ echo "phase_margin_deg = $&margin_az_slow"
 echo "phase_margin_deg = $&margin_az_fast"
 echo "phase_margin_deg = $&margin_ev_slow"
 echo "phase_margin_deg = $&margin_ev_fast"
+rusage time
 .endc
 .end

@@ -2,6 +2,7 @@ transfer: seven rows from 10 pA to 10 nA, read on the frame after their reset
 .include ../spice/photodiode.spice
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
+
 * output steps of a few mV per decade need a tighter tolerance than the default
 .options reltol=1e-4
 .param vdd=1.8 vcm=0.9 iref=100n fast=1
@@ -60,5 +61,6 @@ meas tran pd_before find v(xrow1.pd) at=$&before
 meas tran pd_after find v(xrow1.pd) at=$&phi1_end
 let kick_mv = (pd_after - pd_before) * 1000
 print kick_mv
+rusage time
 .endc
 .end
