@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification found two more cases (C1 and C2). Each finding below names its failing case, the fix that the design carries, and the run or row that covers it. Status is as of the sign-off run recorded in the README, at the typical corner and at the two corners of the locked limits, on the schematic.
+The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification found two more cases (C1 and C2). Each finding below names its failing case, the fix that the design carries, and the run or row that covers it. Status is as of run 0ff3261, the sign-off run recorded in the README, at the typical corner and at the two corners of the locked limits, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +24,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - serious
      - The select pair sits between the follower source and col, and a second switch on sel opens the follower drain, so an unselected follower floats with its gate.
      - frame (drift_mv of the unselected 10 pA row), column_read
-     - fixed, drift under 0.01 mV at tt
+     - fixed, drift under 0.005 mV at every corner
    * - R3
      - A local phi3 made from phi1 and phi2 is also high in the gap between them and mixes the fresh signal with the previous row.
      - serious
@@ -42,13 +42,13 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - serious for CI time
      - The clock and reset are generated inside the co-simulated sequencer, the phase sources of the other benches pulse only in the slots of a frame, and the column run stops at the 64th read.
      - CPU time table in doc/cpu_time.rst
-     - fixed, frame run under 20 s and column run under 5 minutes
+     - fixed, frame runs under 17 s and the column run 280 s
    * - R6
      - Fold sources that carry less than the tail let the output-side fold node collapse during evaluation, and settling is about 0.8 us against a 0.65 us budget.
      - minor
      - Each fold source is 27 units against a tail of 25 units, so it carries the tail plus the output branch.
      - settle (fast_us, slow_us, and fold_fast_v and fold_slow_v, the lowest output-side fold node in evaluation)
-     - fixed, rows met
+     - fixed, rows met, fold node at least 1.15 V
    * - R7
      - With evaluation as the last step of a row, valid lasts one cycle.
      - minor

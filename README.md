@@ -17,11 +17,32 @@ The output is out = vcm - G (V_sig - V_dark), with G = (C_dark / C_f) C_sig / (C
 
 ## Results
 
-Every figure below comes from one run of the sign-off tool, `signoff run signoff/column.toml` on commit RUN_COMMIT (run R2, 2026-12-21), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), on the schematic netlists (no layout is drawn yet). The worst value over the corners and modes is given.
+Every figure below comes from one run of the sign-off tool, `signoff run signoff/column.toml` on commit 0ff3261 (2026-12-21), called run 0ff3261 below, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), on the schematic netlists (no layout is drawn yet). The worst value over the corners and modes is given.
 
-RESULTS_TABLE
+| row | limit | result (worst) | where | from |
+|---|---|---|---|---|
+| log_slope | 45 to 85 mV/decade | 55.6 to 70.4 mV/decade | ss_cold fast, ff_hot slow | schematic |
+| log_deviation | 12 mV or less | 1.43 mV | ss_cold fast | schematic |
+| fpn_10p (sigma, 20 samples) | 3 mV or less | 0.99 mV | ff_hot slow | schematic |
+| fpn_10n (sigma, 20 samples) | 3 mV or less | 1.22 mV | ff_hot slow | schematic |
+| settle_fast | 1 us or less | 0.61 us | ss_cold | schematic (open: layout not drawn) |
+| settle_slow | 10 us or less | 4.38 us | ss_cold | schematic (open: layout not drawn) |
+| current_fast, iref included | 16 uA or less | 13.70 uA | tt | schematic |
+| current_slow, iref included | 2.5 uA or less | 1.95 uA | tt | schematic |
+| lag (stretch) | 5 mV or less | 0.12 mV | ff_hot | schematic |
+| frame_read | 45 mV or more | 56.4 mV | ss_cold fast | schematic, sequencer co-simulated |
+| column_read | 12 mV or less | 1.98 mV | tt | schematic, sequencer co-simulated |
+| stability | 60 degrees or more | 80.3 degrees | ss_cold | schematic |
+| logic_reset | 0 unknowns | 0 | Icarus | RTL |
+| model_match | 5 mV or less | open: no model yet | | |
+| logic_bench | 0 failures | open: waits for the model | | |
+| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | open: no flow run yet | | |
+| selection_kick (own row) | within 6 mV | 5.40 mV | ff_hot fast | schematic |
+| idle_read (own row) | 5 mV or less | 0.21 mV | tt | schematic |
 
-Figures marked open are listed in signoff/pending with their reason. The CPU time of each bench run is in doc/cpu_time.rst.
+Other figures of the same run: the lowest output-side fold node in evaluation is 1.15 V (ss_cold fast), the drift of an unselected 10 pA pixel while three brighter rows are read is under 0.005 mV, and the output moves by at most 2.1 mV between the start and the end of its valid window (ff_hot slow).
+
+Figures marked open are listed in signoff/pending with their reason. The CPU time of each bench run of run 0ff3261 is in doc/cpu_time.rst.
 
 ## Ports of logpv_column
 
