@@ -6,10 +6,11 @@ LOGIC_RESET_TB := tests/logic/logpv_sequencer_reset_tb.sv
 LOGIC_COSIM := build/cosim/logpv_drive_frame.so build/cosim/logpv_drive_column.so
 
 # bench variants: rows, frame cycles, settle cycles, frames
-LOGIC_SHORT := 4 2500 200 3
-LOGIC_OVERRUN := 3 100 7 3
-LOGIC_NO_SETTLE := 1 300 0 2
-LOGIC_DEFAULT := 64 50000 200 1
+LOGIC_VARIANT_short := 4 2500 200 3
+LOGIC_VARIANT_overrun := 3 100 7 3
+LOGIC_VARIANT_no_settle := 1 300 0 2
+LOGIC_VARIANT_default := 64 50000 200 1
+LOGIC_VARIANTS := short overrun no_settle default
 
 logic_params = -P logpv_sequencer_tb.ROWS=$(word 1,$(1)) -P logpv_sequencer_tb.FRAME_CYCLES=$(word 2,$(1)) \
 	-P logpv_sequencer_tb.SETTLE_CYCLES=$(word 3,$(1)) -P logpv_sequencer_tb.FRAMES=$(word 4,$(1))
@@ -21,27 +22,15 @@ logic-test: logic-lint logic-bench logic-reset
 logic-lint: $(LOGIC_COSIM_RTL)
 	yosys -q -p 'read_slang $(LOGIC_RTL); hierarchy -check -top logpv_sequencer; proc; check -assert'
 
-logic-bench: build/logic/short.vvp build/logic/overrun.vvp build/logic/no_settle.vvp build/logic/default.vvp
+logic-bench: $(LOGIC_VARIANTS:%=build/logic/bench_%.vvp)
 	@for variant in $^; do echo "$$variant"; vvp -n $$variant || exit 1; done
 
 logic-reset: build/logic/reset.vvp
 	vvp -n $<
 
-build/logic/short.vvp: $(LOGIC_RTL) $(LOGIC_TB)
+build/logic/bench_%.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_SHORT)) -o $@ $^
-
-build/logic/overrun.vvp: $(LOGIC_RTL) $(LOGIC_TB)
-	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_OVERRUN)) -o $@ $^
-
-build/logic/no_settle.vvp: $(LOGIC_RTL) $(LOGIC_TB)
-	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_NO_SETTLE)) -o $@ $^
-
-build/logic/default.vvp: $(LOGIC_RTL) $(LOGIC_TB)
-	@mkdir -p $(@D)
-	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_DEFAULT)) -o $@ $^
+	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_VARIANT_$*)) -o $@ $^
 
 build/logic/reset.vvp: $(LOGIC_RTL) $(LOGIC_RESET_TB)
 	@mkdir -p $(@D)
