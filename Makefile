@@ -1,15 +1,26 @@
 SHELL := /bin/bash
 CELLS := logpv_pixel logpv_sample_hold logpv_ota logpv_fpn logpv_bias
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
+DRAWN := logpv_sample_hold logpv_fpn logpv_ota
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 -include logic.mk
 
-.PHONY: all netlist test signoff check demo clean
-all: netlist cosim
+.PHONY: all netlist layout test signoff check demo clean
+all: netlist layout cosim
 
 netlist: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+# each script draws its cell and writes CELL.gds into the folder it runs in
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../$< </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -1,11 +1,13 @@
-* column readout: sample-and-hold, FPN-compensation stage and bias generator
+* column readout: sample-and-hold, FPN-compensation switches and C_f, OTA and bias generator
 .subckt logpv_readout col out vcm iref fast_q phi1 phi2 phi3 vdd vss
 xhold col x phi1 phi2 phi3 vbp_load vdd vss logpv_sample_hold
-xfpn x vcm out phi2 vbn vbp vbpc vbnc vdd vss logpv_fpn
+xfpn x vcm out phi2 vdd vss logpv_fpn
+xamp vcm x out vbn vbp vbpc vbnc vdd vss logpv_ota
 xbias iref fast_q vbp_load vbn vbp vbpc vbnc vdd vss logpv_bias
 
 * wire loads between the blocks
 cwx x vss 5f
+cwout out vss 5f
 cwload vbp_load vss 10f
 cwn vbn vss 10f
 cwp vbp vss 10f

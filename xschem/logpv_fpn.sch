@@ -8,27 +8,13 @@ C {iopin.sym} -300 -400 0 0 {name=p1 lab=x}
 C {ipin.sym} -300 -370 0 0 {name=p2 lab=vcm}
 C {opin.sym} -300 -340 0 0 {name=p3 lab=out}
 C {ipin.sym} -300 -310 0 0 {name=p4 lab=phi2}
-C {ipin.sym} -300 -280 0 0 {name=p5 lab=vbn}
-C {ipin.sym} -300 -250 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -300 -220 0 0 {name=p7 lab=vbpc}
-C {ipin.sym} -300 -190 0 0 {name=p8 lab=vbnc}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 -130 0 0 {name=p10 lab=vss}
-T {amplifier and feedback capacitor} -60 -510 0 0 0.4 0.4 {}
-C {logpv_ota.sym} 0 -400 0 0 {name=xamp}
-C {lab_pin.sym} -100 -450 0 0 {name=l1 lab=vcm}
-C {lab_pin.sym} -100 -430 0 0 {name=l2 lab=x}
-C {lab_pin.sym} -100 -410 0 0 {name=l3 lab=vbn}
-C {lab_pin.sym} -100 -390 0 0 {name=l4 lab=vbp}
-C {lab_pin.sym} -100 -370 0 0 {name=l5 lab=vbpc}
-C {lab_pin.sym} -100 -350 0 0 {name=l6 lab=vbnc}
-C {lab_pin.sym} 100 -450 0 1 {name=l7 lab=out}
-C {lab_pin.sym} -40 -310 0 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 0 -310 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=Cf model=cap_mim_m3_1 W=14.75 L=14.75 MF=1 spiceprefix=X}
+T {feedback capacitor} -60 -510 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=Cf[3:0] model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 1 {name=l10 lab=x}
 C {lab_pin.sym} 0 -220 0 1 {name=l11 lab=f}
-T {W=L=14.75: 0.45 pF, gain 1.12 with C_dark of 1 pF} 110 -262 0 0 0.18 0.18 {}
+T {four units of C_dark's 7.3 um MIM: gain 9/4 x 1/2 = 1.125} 110 -262 0 0 0.18 0.18 {}
 T {switches} -60 -110 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mzero_n
 W=2
@@ -563,16 +549,3 @@ C {lab_pin.sym} 2180 1120 0 1 {name=l121 lab=feedback}
 C {lab_pin.sym} 2180 1180 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 2180 1150 0 1 {name=l123 lab=vss}
 T {W=0.42 L=0.15: minimum, light load} 2270 1138 0 0 0.18 0.18 {}
-T {wire loads} -60 1490 0 0 0.4 0.4 {}
-C {capa.sym} 0 1600 0 0 {name=Cwire1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 1570 0 1 {name=l124 lab=x}
-C {lab_pin.sym} 0 1630 0 1 {name=l125 lab=vss}
-T {wire load on x} 110 1588 0 0 0.18 0.18 {}
-C {capa.sym} 720 1600 0 0 {name=Cwire2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 1570 0 1 {name=l126 lab=f}
-C {lab_pin.sym} 720 1630 0 1 {name=l127 lab=vss}
-T {wire load on f} 830 1588 0 0 0.18 0.18 {}
-C {capa.sym} 1440 1600 0 0 {name=Cwire3 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1440 1570 0 1 {name=l128 lab=out}
-C {lab_pin.sym} 1440 1630 0 1 {name=l129 lab=vss}
-T {wire load on out} 1550 1588 0 0 0.18 0.18 {}

@@ -23,18 +23,6 @@ B 5 97.5 -52.5 102.5 -47.5 {name=out dir=out}
 L 4 -100 -30 -80 -30 {}
 T {phi2} -75 -37 0 0 0.2 0.2 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=phi2 dir=in}
-L 4 -100 -10 -80 -10 {}
-T {vbn} -75 -17 0 0 0.2 0.2 {}
-B 5 -102.5 -12.5 -97.5 -7.5 {name=vbn dir=in}
-L 4 -100 10 -80 10 {}
-T {vbp} -75 3 0 0 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=vbp dir=in}
-L 4 -100 30 -80 30 {}
-T {vbpc} -75 23 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=vbpc dir=in}
-L 4 -100 50 -80 50 {}
-T {vbnc} -75 43 0 0 0.2 0.2 {}
-B 5 -102.5 47.5 -97.5 52.5 {name=vbnc dir=in}
 L 4 0 70 0 90 {}
 T {vdd} -7 65 3 1 0.2 0.2 {}
 B 5 -2.5 87.5 2.5 92.5 {name=vdd dir=inout}

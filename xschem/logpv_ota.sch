@@ -225,24 +225,3 @@ C {lab_pin.sym} 2180 370 0 1 {name=l42 lab=lown}
 C {lab_pin.sym} 2180 430 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 2180 400 0 1 {name=l44 lab=vss}
 T {W=8 L=2: matched to Mmirrorp} 2270 388 0 0 0.18 0.18 {}
-T {wire loads} -60 690 0 0 0.4 0.4 {}
-C {capa.sym} 0 800 0 0 {name=Cwire1 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 770 0 1 {name=l45 lab=foldp}
-C {lab_pin.sym} 0 830 0 1 {name=l46 lab=vss}
-T {wire load on foldp} 110 788 0 0 0.18 0.18 {}
-C {capa.sym} 720 800 0 0 {name=Cwire2 m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 770 0 1 {name=l47 lab=foldn}
-C {lab_pin.sym} 720 830 0 1 {name=l48 lab=vss}
-T {wire load on foldn} 830 788 0 0 0.18 0.18 {}
-C {capa.sym} 1440 800 0 0 {name=Cwire3 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1440 770 0 1 {name=l49 lab=mirror}
-C {lab_pin.sym} 1440 830 0 1 {name=l50 lab=vss}
-T {wire load on mirror} 1550 788 0 0 0.18 0.18 {}
-C {capa.sym} 2160 800 0 0 {name=Cwire4 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2160 770 0 1 {name=l51 lab=tail}
-C {lab_pin.sym} 2160 830 0 1 {name=l52 lab=vss}
-T {wire load on tail} 2270 788 0 0 0.18 0.18 {}
-C {capa.sym} 0 950 0 0 {name=Cwire5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 920 0 1 {name=l53 lab=out}
-C {lab_pin.sym} 0 980 0 1 {name=l54 lab=vss}
-T {wire load on out} 110 938 0 0 0.18 0.18 {}

@@ -435,44 +435,11 @@ C {lab_pin.sym} 1070 180 0 1 {name=p154 lab=drk}
 C {lab_pin.sym} 1070 150 0 1 {name=p155 lab=vdd}
 T {as s1 and s2} 1090 190 0 0 0.2 0.2 {}
 T {hold capacitors} -500 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 420 0 0 {name=Csig model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 420 0 0 {name=Csig[8:0] model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 390 0 1 {name=p159 lab=sig}
 C {lab_pin.sym} -400 450 0 1 {name=p160 lab=vss}
-T {1 pF} -385 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 420 0 0 {name=Cdark model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {nine units of 7.3 x 7.3 um, about 1 pF} -385 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 420 0 0 {name=Cdark[8:0] model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} -100 390 0 1 {name=p163 lab=drk}
 C {lab_pin.sym} -100 450 0 1 {name=p164 lab=x}
-T {1 pF, equal to Csig} -85 460 0 0 0.2 0.2 {}
-T {wire loads, estimated} -500 530 0 0 0.2 0.2 {}
-C {capa.sym} -400 620 0 0 {name=Cwire_col
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -400 590 0 1 {name=p168 lab=col}
-C {lab_pin.sym} -400 650 0 1 {name=p169 lab=vss}
-T {column end} -385 660 0 0 0.2 0.2 {}
-C {capa.sym} -150 620 0 0 {name=Cwire_sig
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -150 590 0 1 {name=p172 lab=sig}
-C {lab_pin.sym} -150 650 0 1 {name=p173 lab=vss}
-T {top plate route} -135 660 0 0 0.2 0.2 {}
-C {capa.sym} 100 620 0 0 {name=Cwire_drk
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 100 590 0 1 {name=p176 lab=drk}
-C {lab_pin.sym} 100 650 0 1 {name=p177 lab=vss}
-T {top plate route} 115 660 0 0 0.2 0.2 {}
-C {capa.sym} 350 620 0 0 {name=Cwire_load
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 350 590 0 1 {name=p180 lab=load}
-C {lab_pin.sym} 350 650 0 1 {name=p181 lab=vss}
-T {load drains} 365 660 0 0 0.2 0.2 {}
+T {nine units, interleaved with Csig} -85 460 0 0 0.2 0.2 {}
