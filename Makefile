@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 -include logic.mk
 
-.PHONY: all netlist layout test signoff check demo clean
+.PHONY: all netlist layout test signoff check demo figures crossings clean
 all: netlist layout cosim
 
 netlist: $(NETLISTS)
@@ -34,6 +34,16 @@ signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 check: test signoff
+
+# outside CI: layout pictures for the docs, and the crossings of the corners
+figures: $(DRAWN:%=doc/figures/%.png)
+
+doc/figures/%.png: build/layout/%.gds scripts/layout_figure.py
+	$(PYTHON_EXE) scripts/layout_figure.py $< $@
+
+crossings: all
+	signoff run crossings/crossings.toml --only spec || true
+	python3 scripts/crossings_table.py build/signoff/crossings > doc/crossings.rst
 
 demo: all
 	signoff sim signoff/column.toml frame --corner tt

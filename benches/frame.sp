@@ -47,7 +47,8 @@ set num_threads=1
 save v(out) v(valid) v(park) v(pd3)
 run
 
-* reads of the second frame: valid rises 5 to 8, sampled one cycle after the rise and one before the fall
+* reads of the second frame: valid rises 5 to 8, sampled one cycle after the rise and one before the fall.
+* hold_mv is the largest rise and fall of out from its first sample through the window.
 let read = 1
 while read <= 4
   let rise = read + 4
@@ -61,8 +62,14 @@ while read <= 4
     meas tran valid_down when v(valid)=$&half fall=$&rise
     let late = valid_down - 100n
     meas tran out_late find v(out) at=$&late
-    let hold_mv = (out_late - out_early) * 1000
-    echo hold_{$&read}_mv = $&hold_mv
+    meas tran out_high max v(out) from=$&early to=$&late
+    meas tran out_low min v(out) from=$&early to=$&late
+    let end_mv = (out_late - out_early) * 1000
+    let rise_mv = (out_high - out_early) * 1000
+    let fall_mv = (out_low - out_early) * 1000
+    echo hold_{$&read}_end_mv = $&end_mv
+    echo hold_mv = $&rise_mv
+    echo hold_mv = $&fall_mv
   end
   let read = read + 1
 end
