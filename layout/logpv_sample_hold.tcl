@@ -1,17 +1,18 @@
 load logpv_sample_hold -force
 snap internal
 
+# drawing helpers, all in um
 proc rect {layer x1 y1 x2 y2} {
     box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
 
-proc vwire {layer x y1 y2 {w 0.23}} {
-    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+proc vwire {layer x y1 y2 {width 0.23}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
 
-proc hwire {layer y x1 x2 {w 0.3}} {
-    rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
+proc hwire {layer y x1 x2 {width 0.3}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
 }
 
 proc via1 {x y} {
@@ -32,72 +33,115 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# tracks are m2 lines drawn at the end over every via that lands on them
+proc pin {net layer x y} {
+    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
+    label $net c $layer
+    port make
+}
+
+# Horizontal m2 tracks are drawn last, each spanning the vias that landed on it.
 set spans [dict create]
 
 proc land {net y x} {
     global spans
-    set key "$net $y"
+    set key [list $net $y]
     if {[dict exists $spans $key]} {
-        lassign [dict get $spans $key] lo hi
-        dict set spans $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+        lassign [dict get $spans $key] low high
+        dict set spans $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     } else {
         dict set spans $key [list $x $x]
     }
 }
 
-# place a generator cell with its origin at x y, or its left edge at x when left is set
-proc place {gen name params x y {left 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::$gen $name {*}[dict merge [sky130::${gen}_defaults] $params]
-    lassign [instance list abutment $name] ax ay
-    lassign [cellname property [instance list celldef $name] FIXED_BBOX] fx fy
-    if {$left} {set x [expr {$x - $fx * 0.005}]}
-    set dx [expr {$x - ($ax - $fx) * 0.005}]
-    set dy [expr {$y - ($ay - $fy) * 0.005}]
+proc span {net y} {
+    global spans
+    return [dict get $spans [list $net $y]]
+}
+
+# generator placement
+proc shift {name dx dy} {
     select cell $name
     if {$dx >= 0} {move e ${dx}um} else {move w [expr {-$dx}]um}
     if {$dy >= 0} {move n ${dy}um} else {move s [expr {-$dy}]um}
     select clear
 }
 
-# one-finger transistor, gate contact below, source and drain leave upwards on m1
-proc mos {name gen w l left y {extra {}}} {
-    place $gen $name [dict merge [list w $w l $l topc 0 viagl 100 viagr 100] $extra] $left $y 1
-    lassign [instance list abutment $name] ax1 ay1 ax2 ay2
-    set hw [expr {($ax2 - $ax1) * 0.0025}]
-    set hh [expr {($ay2 - $ay1) * 0.0025}]
-    set x [expr {($ax2 + $ax1) * 0.0025}]
+proc place {gen name params x y} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}[dict merge [sky130::${gen}_defaults] $params]
+    lassign [instance list abutment $name] ax ay
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] fx fy
+    shift $name [expr {$x - ($ax - $fx) * 0.005}] [expr {$y - ($ay - $fy) * 0.005}]
+}
+
+# One finger in its own guard ring, with the gate contact below and the source and drain
+# strips free to leave upwards on m1. The generator moves the channel up when the top gate
+# contact is dropped, by 0.155 um in an nfet and 0.18 um in a pfet.
+proc mos {name gen w l left y} {
+    set params [list w $w l $l topc 0 viagl 100 viagr 100]
     set kind [expr {[string match *pfet* $gen] ? "p" : "n"}]
+    place $gen $name $params 0 $y
+    lassign [instance list abutment $name] x1 y1 x2 y2
+    set half_width [expr {($x2 - $x1) * 0.0025}]
+    set half_height [expr {($y2 - $y1) * 0.0025}]
+    set x [expr {$left + $half_width}]
+    shift $name $x 0
     set bottom [expr {$y + ($kind eq "p" ? 0.18 : 0.155) - $w / 2.0}]
-    return [dict create kind $kind x $x y $y hw $hw hh $hh \
+    return [dict create kind $kind x $x y $y half_width $half_width half_height $half_height \
         left [expr {$x - $l / 2.0 - 0.145}] right [expr {$x + $l / 2.0 + 0.145}] \
         bottom $bottom top [expr {$bottom + $w}] gate [expr {$bottom - 0.25}]]
 }
 
-proc up {dev side net y} {
-    set x [dict get $dev $side]
-    vwire m1 $x [expr {[dict get $dev top] - 0.1}] [expr {$y + 0.19}]
+proc row {specs y} {
+    global cursor
+    set placed {}
+    foreach spec $specs {
+        lassign $spec name gen w l
+        set device [mos $name $gen $w $l $cursor $y]
+        set cursor [expr {$cursor + 2 * [dict get $device half_width] + 0.6}]
+        dict set placed $name $device
+    }
+    set cursor [expr {$cursor + 0.9}]
+    return $placed
+}
+
+proc well {devices} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach device $devices {
+        set x1 [expr {min($x1, [dict get $device x] - [dict get $device half_width])}]
+        set x2 [expr {max($x2, [dict get $device x] + [dict get $device half_width])}]
+        set y1 [expr {min($y1, [dict get $device y] - [dict get $device half_height])}]
+        set y2 [expr {max($y2, [dict get $device y] + [dict get $device half_height])}]
+    }
+    rect nwell [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
+}
+
+# device connections
+proc up {device side net y} {
+    set x [dict get $device $side]
+    vwire m1 $x [expr {[dict get $device top] - 0.1}] [expr {$y + 0.19}]
     via1 $x $y
     land $net $y $x
 }
 
-proc gate {dev net y} {
-    set x [dict get $dev x]
-    vwire m1 $x [dict get $dev gate] [expr {$y - 0.19}]
+proc gate {device net y} {
+    set x [dict get $device x]
+    vwire m1 $x [dict get $device gate] [expr {$y - 0.19}]
     via1 $x $y
     land $net $y $x
 }
 
-proc tie {dev side net y} {
-    via1 [dict get $dev $side] $y
-    land $net $y [dict get $dev $side]
+proc tie {device side net y} {
+    via1 [dict get $device $side] $y
+    land $net $y [dict get $device $side]
 }
 
-proc ring {dev net y} {
-    foreach x [list [expr {[dict get $dev x] - [dict get $dev hw]}] [expr {[dict get $dev x] + [dict get $dev hw]}]] {
-        via1 $x $y
-        land $net $y $x
+proc ring {device net y} {
+    set x [dict get $device x]
+    set half_width [dict get $device half_width]
+    foreach edge [list [expr {$x - $half_width}] [expr {$x + $half_width}]] {
+        via1 $edge $y
+        land $net $y $edge
     }
 }
 
@@ -109,18 +153,7 @@ proc jumper {net x y1 y2} {
     }
 }
 
-proc well {devices} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach dev $devices {
-        set x1 [expr {min($x1, [dict get $dev x] - [dict get $dev hw])}]
-        set x2 [expr {max($x2, [dict get $dev x] + [dict get $dev hw])}]
-        set y1 [expr {min($y1, [dict get $dev y] - [dict get $dev hh])}]
-        set y2 [expr {max($y2, [dict get $dev y] + [dict get $dev hh])}]
-    }
-    rect nwell [expr {$x1 - 0.265}] [expr {$y1 - 0.265}] [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
-}
-
-# track heights
+# track heights, each phase line beside its complement
 set input {load_off 0.0 phi3 0.8 phi2 1.6 phi1 2.4}
 set phase {nor_mid 6.7 load_on 7.5 load_off 8.3 phi3_n 9.1 phi3 9.9 phi2_n 10.7 phi2 11.5 phi1_n 12.3 phi1 13.1 vbp_load 13.9}
 set channel {load 20.9 col 21.7 sig 23.1 drk 24.5}
@@ -132,28 +165,10 @@ set switch_vdd 17.9
 set vss_spine -3.0
 set vdd_spine -5.5
 
-
 set pfet sky130_fd_pr__pfet_01v8
 set nfet sky130_fd_pr__nfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
-
-# devices are placed left to right from a cursor, with a wider gap where the well type changes
-proc row {specs y} {
-    global cursor
-    set placed {}
-    foreach spec $specs {
-        lassign $spec name gen w l extra
-        if {$name eq "|"} {
-            set cursor [expr {$cursor + 0.9}]
-            continue
-        }
-        set dev [mos $name $gen $w $l $cursor $y $extra]
-        set cursor [expr {$cursor + 2 * [dict get $dev hw] + 0.6}]
-        dict set placed $name $dev
-    }
-    return $placed
-}
 
 # switch row
 set cursor 8.0
@@ -167,40 +182,42 @@ set switches [row [list \
     [list Ms1_p $pfet_lvt 2 0.35] \
     [list Ms2_p $pfet_lvt 2 0.35] \
     [list Ms3_p $pfet_lvt 2 0.35] \
-    {|} \
+] $switch_row]
+well [dict values $switches]
+set switches [dict merge $switches [row [list \
     [list Mload_switch_n $nfet 1 1] \
     [list Ms1_n $nfet_lvt 1 0.15] \
     [list Ms2_n $nfet_lvt 1 0.15] \
     [list Ms3_n $nfet_lvt 1 0.15] \
     [list Ms3_dummy $nfet_lvt 0.5 0.15] \
-] $switch_row]
+] $switch_row]]
 
-set pdevs {}
-dict for {name dev} $switches {
-    if {[dict get $dev kind] eq "n"} {
-        ring $dev vss $switch_vss
+dict for {name device} $switches {
+    if {[dict get $device kind] eq "n"} {
+        ring $device vss $switch_vss
     } else {
-        ring $dev vdd $switch_vdd
-        lappend pdevs $dev
+        ring $device vdd $switch_vdd
     }
 }
-well $pdevs
 
+# load units and dummies
 foreach name {Mdummy1 Mdummy2} {
-    set dev [dict get $switches $name]
-    tie $dev left vdd $switch_vdd
-    tie $dev right vdd $switch_vdd
-    set x [dict get $dev left]
-    rect m1 [expr {$x - 0.115}] [expr {[dict get $dev bottom] - 0.3}] [expr {$x + 0.345}] [expr {[dict get $dev bottom] + 0.1}]
+    set device [dict get $switches $name]
+    tie $device left vdd $switch_vdd
+    tie $device right vdd $switch_vdd
+    set x [dict get $device left]
+    set bottom [dict get $device bottom]
+    # gate strapped to the left strip
+    rect m1 [expr {$x - 0.115}] [expr {$bottom - 0.3}] [expr {$x + 0.345}] [expr {$bottom + 0.1}]
 }
 foreach name {Mload1 Mload2 Mload3} {
-    set dev [dict get $switches $name]
-    tie $dev left vdd $switch_vdd
-    up $dev right load [dict get $channel load]
-    gate $dev vbp_load [dict get $phase vbp_load]
+    set device [dict get $switches $name]
+    tie $device left vdd $switch_vdd
+    up $device right load [dict get $channel load]
+    gate $device vbp_load [dict get $phase vbp_load]
 }
 
-# source and drain nets of each switch, and its gate
+# switch strips and gates
 foreach {name left right control} {
     Mload_switch_p col load load_off
     Mload_switch_n load col load_on
@@ -212,13 +229,13 @@ foreach {name left right control} {
     Ms3_n sig drk phi3
     Ms3_dummy drk drk phi3_n
 } {
-    set dev [dict get $switches $name]
-    up $dev left $left [dict get $channel $left]
-    up $dev right $right [dict get $channel $right]
-    gate $dev $control [dict get $phase $control]
+    set device [dict get $switches $name]
+    up $device left $left [dict get $channel $left]
+    up $device right $right [dict get $channel $right]
+    gate $device $control [dict get $phase $control]
 }
 
-# logic row, pfets on the vdd rail and nfets on the vss rail
+# logic row
 set cursor -2.0
 set logic [row [list \
     [list Mphi1_inverter_p $pfet 0.84 0.15] \
@@ -229,7 +246,6 @@ set logic [row [list \
     [list Mload_inverter_p $pfet 0.84 0.15] \
 ] [expr {$logic_vdd - 0.18}]]
 well [dict values $logic]
-set cursor [expr {$cursor + 0.9}]
 set logic [dict merge $logic [row [list \
     [list Mphi1_inverter_n $nfet 0.42 0.15] \
     [list Mnor_n1 $nfet 0.42 0.15] \
@@ -239,7 +255,6 @@ set logic [dict merge $logic [row [list \
     [list Mload_inverter_n $nfet 0.42 0.15] \
 ] [expr {$logic_vss - 0.155}]]]
 
-# left strip, right strip and gate of each logic device
 foreach {name left right control} {
     Mphi1_inverter_p vdd phi1_n phi1
     Mphi1_inverter_n vss phi1_n phi1
@@ -254,88 +269,93 @@ foreach {name left right control} {
     Mload_inverter_p vdd load_on load_off
     Mload_inverter_n vss load_on load_off
 } {
-    set dev [dict get $logic $name]
-    set rail [expr {[dict get $dev kind] eq "p" ? "vdd" : "vss"}]
+    set device [dict get $logic $name]
+    set rail [expr {[dict get $device kind] eq "p" ? "vdd" : "vss"}]
     set rail_y [expr {$rail eq "vdd" ? $logic_vdd : $logic_vss}]
-    ring $dev $rail $rail_y
+    ring $device $rail $rail_y
     foreach side {left right} net [list $left $right] {
         if {$net eq $rail} {
-            tie $dev $side $net $rail_y
+            tie $device $side $net $rail_y
         } else {
-            up $dev $side $net [dict get $phase $net]
+            up $device $side $net [dict get $phase $net]
         }
     }
-    gate $dev $control [dict get $input $control]
+    gate $device $control [dict get $input $control]
 }
 
-# phase inputs and load_off cross the logic row on m3
-set x [expr {$cursor + 0.2}]
+# inputs across the logic row
+set x [expr {$cursor - 0.7}]
 foreach net {phi1 phi2 phi3 load_off} {
     jumper $net $x [dict get $input $net] [dict get $phase $net]
     set x [expr {$x + 0.8}]
 }
 
-# capacitor array, columns of three units, C_sig (s) and C_dark (d) interleaved
+# capacitor array
+# Columns of three units, C_sig (s) and C_dark (d). A unit's plate spans 4.58 um either side of
+# its origin, its top plate leaves on an m4 strip from -0.99 to -0.47 um, and a column ends
+# 12.75 um from its middle unit.
 set array_y 41.7
 set pitch 10.36
+set strip_low -0.99
+set strip_high -0.47
 set columns {}
 foreach kind {s d d s s d} index {0 1 2 3 4 5} {
     set cx [expr {4.58 + $index * $pitch}]
     place sky130_fd_pr__cap_mim_m3_1 C$index {w 7.3 l 7.3 ny 3} $cx $array_y
     lappend columns [list $kind $cx]
 }
-set top_strip_lo -0.99
-set top_strip_hi -0.47
 
-# vss sheet under the array
-set sheet_lo [expr {$array_y - 14.0}]
-rect m1 -3.5 $sheet_lo 61.2 [expr {$array_y + 12.9}]
+# The vss sheet is on m1, not m2, which halves its capacitance to x.
+set sheet_low [expr {$array_y - 14.0}]
+rect m1 -3.5 $sheet_low 61.2 [expr {$array_y + 12.9}]
 
+# The x bus must stay 1.34 um from the C_sig plates (capm.11).
 set sig_bus [expr {$array_y - 15.3}]
-set drk_bus [expr {$array_y + 16.2}]
 set x_bus [expr {$array_y + 14.5}]
+set drk_bus [expr {$array_y + 16.2}]
 set drk_drop 62.0
 foreach column $columns {
     lassign $column kind cx
     if {$kind eq "s"} {
-        # bottom plate down to the sheet, top plate down to the sig bus
         rect m3 [expr {$cx - 4.58}] [expr {$array_y - 13.8}] [expr {$cx + 4.58}] [expr {$array_y - 12.7}]
         for {set x [expr {$cx - 4.0}]} {$x < $cx + 4.1} {set x [expr {$x + 1.0}]} {
             via2 $x [expr {$array_y - 13.3}]
             via1 $x [expr {$array_y - 13.3}]
         }
-        rect m4 [expr {$cx + $top_strip_lo}] [expr {$sig_bus - 0.5}] [expr {$cx + $top_strip_hi}] [expr {$array_y - 13.3}]
+        rect m4 [expr {$cx + $strip_low}] [expr {$sig_bus - 0.5}] [expr {$cx + $strip_high}] [expr {$array_y - 13.3}]
     } else {
-        # bottom plate up to the x bus, top plate up to the drk bus
         rect m3 [expr {$cx - 4.58}] [expr {$array_y + 12.7}] [expr {$cx + 4.58}] $x_bus
-        rect m4 [expr {$cx + $top_strip_lo}] [expr {$array_y + 13.3}] [expr {$cx + $top_strip_hi}] [expr {$drk_bus + 0.5}]
+        rect m4 [expr {$cx + $strip_low}] [expr {$array_y + 13.3}] [expr {$cx + $strip_high}] [expr {$drk_bus + 0.5}]
     }
 }
 set first_sig [lindex $columns 0 1]
 set last_sig [lindex $columns 4 1]
 set first_drk [lindex $columns 1 1]
 set last_drk [lindex $columns 5 1]
-hwire m4 $sig_bus [expr {$first_sig + $top_strip_lo}] [expr {$last_sig + $top_strip_hi}] 1.0
+hwire m4 $sig_bus [expr {$first_sig + $strip_low}] [expr {$last_sig + $strip_high}] 1.0
 hwire m3 $x_bus [expr {$first_drk - 4.58}] [expr {$last_drk + 4.58}] 1.0
-hwire m4 $drk_bus [expr {$first_drk + $top_strip_lo}] [expr {$drk_drop + 0.5}] 1.0
+hwire m4 $drk_bus [expr {$first_drk + $strip_low}] [expr {$drk_drop + 0.5}] 1.0
 
-# top plates down to the switch channel
-set sig_drop [expr {[lindex $columns 3 1] + ($top_strip_lo + $top_strip_hi) / 2}]
-vwire m4 $sig_drop [dict get $channel sig] $sig_bus 0.52
-via3 $sig_drop [dict get $channel sig]
-via2 $sig_drop [dict get $channel sig]
-land sig [dict get $channel sig] $sig_drop
-vwire m4 $drk_drop [dict get $channel drk] $drk_bus 1.0
-via3 $drk_drop [dict get $channel drk]
-via2 $drk_drop [dict get $channel drk]
-land drk [dict get $channel drk] $drk_drop
+# top plates to the switches
+set sig_drop [expr {[lindex $columns 3 1] + ($strip_low + $strip_high) / 2}]
+set y [dict get $channel sig]
+vwire m4 $sig_drop $y $sig_bus 0.52
+via3 $sig_drop $y
+via2 $sig_drop $y
+land sig $y $sig_drop
+set y [dict get $channel drk]
+vwire m4 $drk_drop $y $drk_bus 1.0
+via3 $drk_drop $y
+via2 $drk_drop $y
+land drk $y $drk_drop
 
 # supplies
-vwire m3 $vss_spine $logic_vss [expr {$sheet_lo + 0.5}] 0.3
-foreach y [list $logic_vss $switch_vss [expr {$sheet_lo + 0.5}]] {
+set sheet_tap [expr {$sheet_low + 0.5}]
+vwire m3 $vss_spine $logic_vss $sheet_tap 0.3
+foreach y [list $logic_vss $switch_vss $sheet_tap] {
     via2 $vss_spine $y
 }
-via1 $vss_spine [expr {$sheet_lo + 0.5}]
+via1 $vss_spine $sheet_tap
 land vss $logic_vss $vss_spine
 land vss $switch_vss $vss_spine
 vwire m3 $vdd_spine $logic_vdd $switch_vdd 0.3
@@ -345,24 +365,22 @@ foreach y [list $logic_vdd $switch_vdd] {
 }
 
 # tracks
-dict for {key span} $spans {
+dict for {key extent} $spans {
     lassign $key net y
-    lassign $span lo hi
-    hwire m2 $y [expr {$lo - 0.25}] [expr {$hi + 0.25}]
+    lassign $extent low high
+    hwire m2 $y [expr {$low - 0.25}] [expr {$high + 0.25}]
 }
 
 # ports
-proc pin {net layer x y} {
-    box [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
-    label $net c $layer
-    port make
-}
-pin col m2 [lindex [dict get $spans "col [dict get $channel col]"] 0] [dict get $channel col]
+set y [dict get $channel col]
+pin col m2 [lindex [span col $y] 0] $y
 pin x m3 [expr {$last_drk + 4.0}] $x_bus
 foreach net {phi1 phi2 phi3} {
-    pin $net m2 [lindex [dict get $spans "$net [dict get $input $net]"] 0] [dict get $input $net]
+    set y [dict get $input $net]
+    pin $net m2 [lindex [span $net $y] 0] $y
 }
-pin vbp_load m2 [lindex [dict get $spans "vbp_load [dict get $phase vbp_load]"] 0] [dict get $phase vbp_load]
+set y [dict get $phase vbp_load]
+pin vbp_load m2 [lindex [span vbp_load $y] 0] $y
 pin vdd m2 $vdd_spine $switch_vdd
 pin vss m2 $vss_spine $switch_vss
 
