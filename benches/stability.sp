@@ -3,6 +3,8 @@ stability: FPN loop broken at the OTA's inverting input, auto-zero and evaluatio
 * undrawn cells, which a drawn cell's own configuration does not supply
 .include ../build/netlist/logpv_pixel.spice
 .include ../build/netlist/logpv_bias.spice
+* the 1 F injection and 1e12 H break leave the default solver too little precision above a few kHz
+.options klu
 .param vdd=1.8 vcm=0.9 iref=100n
 
 * one readout with its loop opened between x and the amplifier's inn.

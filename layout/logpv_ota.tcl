@@ -5,7 +5,7 @@ proc grid {value} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
         [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
 }
@@ -39,7 +39,7 @@ proc via2 {x y} {
     centred via2 $x $y 0.14 0.14
 }
 
-# contact strip with its diffusion, li and metal1 around it
+# tap with its contact stack
 proc tap {kind x1 y1 x2 y2} {
     rect ${kind}sd [expr {$x1 - 0.12}] [expr {$y1 - 0.12}] [expr {$x2 + 0.12}] [expr {$y2 + 0.12}]
     rect li [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
@@ -54,8 +54,8 @@ proc pin {name layer x y half_x half_y} {
     port make
 }
 
-# gencell drops the cell at the box corner, so it is placed again with its
-# origin (the centre of the diffusion) on x y
+# gencell drops the cell at the box corner. Place it again with its origin
+# (the centre of the diffusion) on x y.
 proc device {name type x y params} {
     set cell sky130_fd_pr__${type}_01v8
     box 0 0 0 0
@@ -71,7 +71,7 @@ proc pitch {l} {
     return [expr {$l + 0.29}]
 }
 
-# x of source/drain strip j in a row of nf fingers centred on x
+# source/drain strip j of a row
 proc strip {x l nf j} {
     return [expr {$x + ($j - $nf / 2.0) * [pitch $l]}]
 }
@@ -80,9 +80,9 @@ proc finger {x l nf k} {
     return [expr {$x + ($k - ($nf - 1) / 2.0) * [pitch $l]}]
 }
 
-# li bar joining the gate contacts on one side (1 top, -1 bottom), returns its centre line.
-# The generator puts these contacts 0.19 um (nfet) or 0.235 um (pfet) beyond the diffusion,
-# and the bar grows away from the row to keep li spacing to the source/drain strips.
+# li bar over the gate contacts on one side (1 top, -1 bottom). The generator puts
+# them 0.19 um (nfet) or 0.235 um (pfet) past the diffusion, and the bar grows away
+# from the row to keep li spacing to the source/drain strips.
 proc gatebar {type x y w l nf side} {
     set near [expr {$w / 2.0 + ($type eq "pfet" ? 0.235 : 0.19)}]
     set x1 [expr {[finger $x $l $nf 0] - $l / 2.0}]
@@ -91,8 +91,8 @@ proc gatebar {type x y w l nf side} {
     return [expr {$y + $side * ($near + 0.085)}]
 }
 
-# one dummy finger on its own diffusion, 0.27 um past the row end strip at x_end,
-# covered in metal1 so that gate, source and drain all reach the rails
+# LVS drops a dummy only when gate, source and drain share one net, so each dummy
+# gets its own diffusion 0.27 um past the row end and a metal1 cover out to its rails.
 proc dummy {name type x_end y w l direction rails} {
     set half [expr {[pitch $l] / 2.0}]
     set x [expr {$x_end + $direction * (0.56 + $half)}]
@@ -123,7 +123,7 @@ set fold_end [strip 0 2 54 54]
 set tail_end [strip 0 2 25 25]
 set rail_end [expr {$tail_end + 3.0}]
 
-# tail: 25 units in one row, vss strips down, tail strips up
+# tail row
 device tail nfet 0 $y_tail {w 1 l 2 nf 25}
 dummy tail_left nfet -$tail_end $y_tail 1 2 -1 [list $y_vss $y_substrate]
 dummy tail_right nfet $tail_end $y_tail 1 2 1 [list $y_vss $y_substrate]
@@ -148,7 +148,7 @@ foreach y [list $y_vss $y_substrate] {
 pin vss metal1 0 $y_vss $rail_end 0.4
 hwire metal1 -$rail_end $rail_end $y_substrate 0.5
 
-# bottom mirror: lowp vss lown vss lowp, gate on mirror
+# bottom mirror, A B B A
 device mirror nfet 0 $y_mirror {w 4 l 2 nf 4}
 dummy mirror_left nfet [strip 0 2 4 0] $y_mirror 4 2 -1 $y_substrate
 dummy mirror_right nfet [strip 0 2 4 4] $y_mirror 4 2 1 $y_substrate
@@ -167,7 +167,7 @@ mcon $x_gate $bar
 vwire metal1 $x_gate $bar $y_gate 0.26
 via1 $x_gate $y_gate
 
-# nmos stack, drains up, sources down
+# nmos stack
 device stackp nfet -$x_stack $y_stack {w 10 l 0.5 nf 2}
 device stackn nfet $x_stack $y_stack {w 10 l 0.5 nf 2}
 vwire metal1 -$x_stack $y_stack $y_lowp 0.23
@@ -186,7 +186,7 @@ vwire metal1 $x_inner $y_stack $y_gate 0.23
 via1 $x_inner $y_gate
 hwire metal2 $x_inner $x_gate $y_gate 0.4
 
-# input pair: dummy A B B A dummy, common source in strips 1 and 3
+# input pair, A B B A
 device input nfet 0 $y_input {w 5 l 0.5 nf 4 viagate 100}
 dummy input_left nfet [strip 0 0.5 4 0] $y_input 5 0.5 -1 {}
 dummy input_right nfet [strip 0 0.5 4 4] $y_input 5 0.5 1 {}
@@ -215,7 +215,7 @@ via2 0 $y_tail_bar
 via2 0 $y_tail_bus
 vwire metal3 0 $y_tail_bus $y_tail_bar 0.4
 
-# pmos cascodes above the stack, drains joined straight down
+# pmos cascodes
 device cascodep pfet -$x_stack $y_cascode {w 10 l 0.5 nf 2}
 device cascoden pfet $x_stack $y_cascode {w 10 l 0.5 nf 2}
 set y_join [expr {$y_cascode - 5.775}]
@@ -232,7 +232,7 @@ rect li [expr {-$x_stack + 0.645}] [expr {$bar - 0.085}] [expr {$x_stack - 0.645
 mcon -3.5 $bar
 pin vbpc metal1 -3.5 $bar 0.25 0.115
 
-# fold sources: 27 units each, foldp and foldn drains alternating with vdd strips
+# fold sources, interleaved
 device fold pfet 0 $y_fold {w 1 l 2 nf 54}
 dummy fold_left pfet -$fold_end $y_fold 1 2 -1 $y_vdd
 dummy fold_right pfet $fold_end $y_fold 1 2 1 $y_vdd
@@ -256,7 +256,7 @@ set bar [gatebar pfet 0 $y_fold 1 2 54 -1]
 mcon [finger 0 2 54 26] $bar
 pin vbp metal1 [finger 0 2 54 26] $bar 0.3 0.115
 
-# fold nodes: cascode sources and input drains
+# fold nodes
 vwire metal1 -$x_stack $y_cascode $y_foldp 0.23
 via1 -$x_stack $y_foldp
 vwire metal1 $x_stack $y_cascode $y_foldn 0.23
@@ -266,7 +266,7 @@ via2 0.8 $y_foldn
 vwire metal3 -0.8 $y_foldp_bar $y_foldp 0.4
 vwire metal3 0.8 $y_input $y_foldn 0.4
 
-# ties beside the stack and the cascodes; a vdd strip of the fold row runs down to each well tie
+# ties beside stack and cascodes
 foreach side {-1 1} {
     set x [strip 0 2 54 [expr {27 + 4 * $side}]]
     tap p [expr {$x - 0.085}] [expr {$y_stack - 4}] [expr {$x + 0.085}] [expr {$y_stack + 4}]
