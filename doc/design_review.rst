@@ -73,3 +73,55 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - The load switch devices are 1 um long, and the sequencer parks col at the dark level before each frame by selecting a dummy row with its follower gate on vss, together with phi2.
      - idle_read (idle.error_mv, the first read of a 10 pA row from the operating point against the next frame), Icarus bench (park step)
      - held for the plan, fixed
+
+Drawn core
+----------
+
+The plan for the drawn core was reviewed the same way, against the first circuit's netlists and the kit's extraction tables. Status is as of run RUNID, on the extracted layouts of the three drawn cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - D1
+     - The stability bench biased off the OTA inside logpv_fpn and measured a second logpv_ota beside it, so the loop that runs in the product, with its drawn parasitics, was never measured.
+     - serious
+     - logpv_ota is its own leaf, connected by logpv_readout between x and out, and logpv_fpn keeps C_f, its switches and their non-overlap logic. The stability bench builds the readout from the real cells, with a pixel in its dark read on col, and breaks the loop at the OTA's inverting input in auto-zero and evaluation, both modes.
+     - stability in signoff/column.toml and signoff/logpv_ota.toml
+     - STATUS_D1
+   * - D2
+     - A phase line beside C_dark's bottom plate (x) couples about 70 aF per um, and with x isolated after phi2 each 1.8 V edge moves out by about 4 mV a fF inside the valid window.
+     - serious
+     - In logpv_sample_hold the phase and load-control lines run on the logic side, each beside its complement and at least 12 um from the capacitor array, over a metal1 vss sheet under the array. In logpv_fpn x is a short stack from the auto-zero switch to C_f. The extracted coupling of any phase line to x is under 0.07 fF. Adding the hold row also showed the crowbar switch's own injection (2.2 mV at ff_hot slow), fixed by a half-size dummy (doc/notes/crowbar-injection.rst).
+     - valid_hold, the project's own row (frame.hold_mv within 2 mV through the valid window)
+     - STATUS_D2
+   * - D3
+     - A constant selection kick in the model puts it about 6.4 mV off at 10 nA, because the kick decays through the diode in 0.17 us at 10 nA and stays at 10 pA.
+     - serious
+     - The kick decays with I over C_pd in the model, and a reset-drop term is added, both fitted from a short pixel transient at each corner.
+     - model_match
+     - open: the model is not written yet (listed in signoff/pending)
+   * - D4
+     - Once logpv_sample_hold is simulated from its layout, a patch of its schematic alone leaves the simulated netlist unchanged, so the sign fault would fail only LVS.
+     - serious
+     - The fault patch swaps the phases of S1 and S2 in the schematic and in the layout script alike, so LVS matches and the output rises with light.
+     - fault_phase_swap, caught by log_slope
+     - STATUS_D4
+   * - D5
+     - netgen holds each MIM's w and l to 1% and ignores MF, so a single 22 x 22 um C_dark cannot match nine drawn units, and the old ratio has no small unit count.
+     - minor
+     - C_sig and C_dark are nine units of 7.3 x 7.3 um each and C_f four of the same unit (G = 1.125), entered as repeated instances with the top plate first.
+     - lvs of each drawn cell
+     - fixed, every cell matches
+   * - D6
+     - A cell's own configuration would simulate the other drawn cells as bare schematics, which have lost their wire loads.
+     - minor
+     - Each configuration of kind analog lists all three drawn cells with their layouts, and column.toml gives them their layout keys.
+     - the note lines of every run, which name no drawn cell among the schematics
+     - fixed

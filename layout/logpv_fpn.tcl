@@ -170,53 +170,26 @@ set nor_p {sky130_fd_pr__pfet_01v8 1.68 0.15}
 set delay_p {sky130_fd_pr__pfet_01v8 0.84 1}
 set delay_n {sky130_fd_pr__nfet_01v8 0.42 1}
 
-set column1 [column invert 3.0 $inverter_p $inverter_n phi2 {vdd phi2_n} {vss phi2_n}]
-drop $column1 phi2
-drop $column1 phi2_n
-
-set column2 [column buffer 5.5 $inverter_p $inverter_n phi2_n {vdd zero} {vss zero}]
-drop $column2 phi2_n
-drop $column2 zero
-
-set column3 [column delay 8.425 $delay_p $delay_n zero {vdd zero_n} {vss zero_n}]
-drop $column3 zero
-drop $column3 zero_n
-
-set column4 [column park_nor1 11.35 $nor_p $inverter_n zero_n {park_stack vdd} {vss park_nor}]
-drop $column4 zero_n
-drop $column4 park_stack
-drop $column4 park_nor
-
-set column5 [column park_nor2 13.85 $nor_p $inverter_n feedback {park_stack park_nor} {vss park_nor}]
-drop $column5 feedback
-drop $column5 park_stack
-drop $column5 park_nor
-
-set column6 [column park_invert 16.35 $inverter_p $inverter_n park_nor {vdd park_n} {vss park_n}]
-drop $column6 park_nor
-drop $column6 park_n
-
-set column7 [column park_buffer 18.85 $inverter_p $inverter_n park_n {vdd park} {vss park}]
-drop $column7 park_n
-drop $column7 park
-
-set column8 [column feedback_nor1 21.35 $nor_p $inverter_n zero {feedback_stack vdd} {vss feedback_nor}]
-drop $column8 zero
-drop $column8 feedback_stack
-drop $column8 feedback_nor
-
-set column9 [column feedback_nor2 23.85 $nor_p $inverter_n park {feedback_stack feedback_nor} {vss feedback_nor}]
-drop $column9 park
-drop $column9 feedback_stack
-drop $column9 feedback_nor
-
-set column10 [column feedback_invert 26.35 $inverter_p $inverter_n feedback_nor {vdd feedback_n} {vss feedback_n}]
-drop $column10 feedback_nor
-drop $column10 feedback_n
-
-set column11 [column feedback_buffer 28.85 $inverter_p $inverter_n feedback_n {vdd feedback} {vss feedback}]
-drop $column11 feedback_n
-drop $column11 feedback
+foreach {name x pfet nfet gate pnets nnets} {
+    invert          3.0   inverter_p inverter_n phi2         {vdd phi2_n} {vss phi2_n}
+    buffer          5.5   inverter_p inverter_n phi2_n       {vdd zero} {vss zero}
+    delay           8.425 delay_p    delay_n    zero         {vdd zero_n} {vss zero_n}
+    park_nor1       11.35 nor_p      inverter_n zero_n       {park_stack vdd} {vss park_nor}
+    park_nor2       13.85 nor_p      inverter_n feedback     {park_stack park_nor} {vss park_nor}
+    park_invert     16.35 inverter_p inverter_n park_nor     {vdd park_n} {vss park_n}
+    park_buffer     18.85 inverter_p inverter_n park_n       {vdd park} {vss park}
+    feedback_nor1   21.35 nor_p      inverter_n zero         {feedback_stack vdd} {vss feedback_nor}
+    feedback_nor2   23.85 nor_p      inverter_n park         {feedback_stack feedback_nor} {vss feedback_nor}
+    feedback_invert 26.35 inverter_p inverter_n feedback_nor {vdd feedback_n} {vss feedback_n}
+    feedback_buffer 28.85 inverter_p inverter_n feedback_n   {vdd feedback} {vss feedback}
+} {
+    set stubs [column $name $x [set $pfet] [set $nfet] $gate $pnets $nnets]
+    foreach net [lsort -unique [concat $gate $pnets $nnets]] {
+        if {$net ni {vdd vss}} {
+            drop $stubs $net
+        }
+    }
+}
 
 # one n-well for the logic pfets
 rect nwell 1.945 9.96 29.905 13.48

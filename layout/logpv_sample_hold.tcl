@@ -77,8 +77,8 @@ proc place {gen name params x y} {
 # One finger in its own guard ring, with the gate contact below and the source and drain
 # strips free to leave upwards on m1. The generator moves the channel up when the top gate
 # contact is dropped, by 0.155 um in an nfet and 0.18 um in a pfet.
-proc mos {name gen w l left y} {
-    set params [list w $w l $l topc 0 viagl 100 viagr 100]
+proc mos {name gen w l left y {extra {}}} {
+    set params [list w $w l $l topc 0 viagl 100 viagr 100 {*}$extra]
     set kind [expr {[string match *pfet* $gen] ? "p" : "n"}]
     place $gen $name $params 0 $y
     lassign [instance list abutment $name] x1 y1 x2 y2
@@ -96,8 +96,8 @@ proc row {specs y} {
     global cursor
     set placed {}
     foreach spec $specs {
-        lassign $spec name gen w l
-        set device [mos $name $gen $w $l $cursor $y]
+        lassign $spec name gen w l extra
+        set device [mos $name $gen $w $l $cursor $y $extra]
         set cursor [expr {$cursor + 2 * [dict get $device half_width] + 0.6}]
         dict set placed $name $device
     }
@@ -145,6 +145,22 @@ proc ring {device net y} {
     }
 }
 
+# The upper vias step 0.25 um away from the gate, which keeps the m2 and m3 pads off the poly.
+proc stack {device side y {low {}}} {
+    global drk_track
+    set x [dict get $device $side]
+    if {$low eq {}} {
+        set low [expr {[dict get $device top] - 0.15}]
+    }
+    set outer [expr {$x + ($side eq "left" ? -0.25 : 0.25)}]
+    via1 $x $low
+    rect m2 $x [expr {$low - 0.145}] $outer [expr {$low + 0.145}]
+    via2 $outer $low
+    via3 $outer $low
+    vwire m4 $outer $low $y 0.3
+    lappend drk_track $outer
+}
+
 proc jumper {net x y1 y2} {
     vwire m3 $x $y1 $y2 0.3
     foreach y [list $y1 $y2] {
@@ -156,7 +172,7 @@ proc jumper {net x y1 y2} {
 # track heights, each phase line beside its complement
 set input {load_off 0.0 phi3 0.8 phi2 1.6 phi1 2.4}
 set phase {nor_mid 6.7 load_on 7.5 load_off 8.3 phi3_n 9.1 phi3 9.9 phi2_n 10.7 phi2 11.5 phi1_n 12.3 phi1 13.1 vbp_load 13.9}
-set channel {load 20.9 col 21.7 sig 23.1 drk 24.5}
+set channel {load 20.9 col 21.7 sig 23.1 drk 19.3}
 set logic_vss 4.2
 set logic_vdd 4.9
 set switch_row 17.4
@@ -170,6 +186,10 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 
+# The switches onto drk keep a single m1 contact at the top of each strip, so that the two
+# strips of a finger face each other only on li.
+set top_contact {viasrc -1 viadrn -1}
+
 # switch row
 set cursor 8.0
 set switches [row [list \
@@ -180,16 +200,16 @@ set switches [row [list \
     [list Mdummy2 $pfet 4 2] \
     [list Mload_switch_p $pfet 1 1] \
     [list Ms1_p $pfet_lvt 2 0.35] \
-    [list Ms2_p $pfet_lvt 2 0.35] \
-    [list Ms3_p $pfet_lvt 2 0.35] \
+    [list Ms2_p $pfet_lvt 2 0.35 $top_contact] \
+    [list Ms3_p $pfet_lvt 2 0.35 $top_contact] \
 ] $switch_row]
 well [dict values $switches]
 set switches [dict merge $switches [row [list \
     [list Mload_switch_n $nfet 1 1] \
     [list Ms1_n $nfet_lvt 1 0.15] \
-    [list Ms2_n $nfet_lvt 1 0.15] \
-    [list Ms3_n $nfet_lvt 1 0.15] \
-    [list Ms3_dummy $nfet_lvt 0.5 0.15] \
+    [list Ms2_n $nfet_lvt 1 0.15 $top_contact] \
+    [list Ms3_n $nfet_lvt 1 0.15 $top_contact] \
+    [list Ms3_dummy $nfet_lvt 0.5 0.15 $top_contact] \
 ] $switch_row]]
 
 dict for {name device} $switches {
@@ -218,6 +238,8 @@ foreach name {Mload1 Mload2 Mload3} {
 }
 
 # switch strips and gates
+# col and sig rise on m1 to their m2 tracks, while drk runs on m4 above the row.
+set drk_track {}
 foreach {name left right control} {
     Mload_switch_p col load load_off
     Mload_switch_n load col load_on
@@ -227,13 +249,28 @@ foreach {name left right control} {
     Ms2_n col drk phi2
     Ms3_p sig drk phi3_n
     Ms3_n sig drk phi3
-    Ms3_dummy drk drk phi3_n
 } {
     set device [dict get $switches $name]
-    up $device left $left [dict get $channel $left]
-    up $device right $right [dict get $channel $right]
+    foreach side {left right} net [list $left $right] {
+        if {$net eq "drk"} {
+            stack $device $side [dict get $channel drk]
+        } else {
+            up $device $side $net [dict get $channel $net]
+        }
+    }
     gate $device $control [dict get $phase $control]
 }
+
+# dummy strips joined on m2 above the poly end
+set device [dict get $switches Ms3_dummy]
+set low [expr {[dict get $device top] + 0.35}]
+foreach side {left right} {
+    vwire m1 [dict get $device $side] [expr {[dict get $device top] - 0.1}] $low
+}
+stack $device left [dict get $channel drk] $low
+via1 [dict get $device right] $low
+hwire m2 $low [dict get $device left] [dict get $device right] 0.29
+gate $device phi3_n [dict get $phase phi3_n]
 
 # logic row
 set cursor -2.0
@@ -292,17 +329,27 @@ foreach net {phi1 phi2 phi3 load_off} {
 
 # capacitor array
 # Columns of three units, C_sig (s) and C_dark (d). A unit's plate spans 4.58 um either side of
-# its origin, its top plate leaves on an m4 strip from -0.99 to -0.47 um, and a column ends
-# 12.75 um from its middle unit.
+# its origin, its top plate leaves on an m4 strip from -0.99 to -0.47 um, its bottom plate rises
+# on an m4 strip at the right edge, and a column ends 12.75 um from its middle unit.
+# The C_sig column to the right of the C_dark pair is mirrored, so that the m4 edge strips of x
+# and vss meet there and x never faces a sig top plate.
 set array_y 41.7
 set pitch 10.36
-set strip_low -0.99
-set strip_high -0.47
 set columns {}
-foreach kind {s d d s s d} index {0 1 2 3 4 5} {
+foreach kind {s d d s s d} mirrored {0 0 0 1 0 0} index {0 1 2 3 4 5} {
     set cx [expr {4.58 + $index * $pitch}]
     place sky130_fd_pr__cap_mim_m3_1 C$index {w 7.3 l 7.3 ny 3} $cx $array_y
-    lappend columns [list $kind $cx]
+    if {$mirrored} {
+        select cell C$index
+        sideways
+        select clear
+        set strip [list [expr {$cx + 0.47}] [expr {$cx + 0.99}]]
+        set edge [list [expr {$cx - 4.58}] [expr {$cx - 4.06}]]
+    } else {
+        set strip [list [expr {$cx - 0.99}] [expr {$cx - 0.47}]]
+        set edge [list [expr {$cx + 4.06}] [expr {$cx + 4.58}]]
+    }
+    lappend columns [list $kind $cx $strip $edge]
 }
 
 # The vss sheet is on m1, not m2, which halves its capacitance to x.
@@ -315,29 +362,43 @@ set x_bus [expr {$array_y + 14.5}]
 set drk_bus [expr {$array_y + 16.2}]
 set drk_drop 62.0
 foreach column $columns {
-    lassign $column kind cx
+    lassign $column kind cx strip
+    lassign $strip strip_low strip_high
     if {$kind eq "s"} {
         rect m3 [expr {$cx - 4.58}] [expr {$array_y - 13.8}] [expr {$cx + 4.58}] [expr {$array_y - 12.7}]
         for {set x [expr {$cx - 4.0}]} {$x < $cx + 4.1} {set x [expr {$x + 1.0}]} {
             via2 $x [expr {$array_y - 13.3}]
             via1 $x [expr {$array_y - 13.3}]
         }
-        rect m4 [expr {$cx + $strip_low}] [expr {$sig_bus - 0.5}] [expr {$cx + $strip_high}] [expr {$array_y - 13.3}]
+        rect m4 $strip_low [expr {$sig_bus - 0.5}] $strip_high [expr {$array_y - 13.3}]
     } else {
         rect m3 [expr {$cx - 4.58}] [expr {$array_y + 12.7}] [expr {$cx + 4.58}] $x_bus
-        rect m4 [expr {$cx + $strip_low}] [expr {$array_y + 13.3}] [expr {$cx + $strip_high}] [expr {$drk_bus + 0.5}]
+        rect m4 $strip_low [expr {$array_y + 13.3}] $strip_high [expr {$drk_bus + 0.5}]
     }
 }
-set first_sig [lindex $columns 0 1]
-set last_sig [lindex $columns 4 1]
 set first_drk [lindex $columns 1 1]
 set last_drk [lindex $columns 5 1]
-hwire m4 $sig_bus [expr {$first_sig + $strip_low}] [expr {$last_sig + $strip_high}] 1.0
+hwire m4 $sig_bus [lindex $columns 0 2 0] [lindex $columns 4 2 1] 1.0
 hwire m3 $x_bus [expr {$first_drk - 4.58}] [expr {$last_drk + 4.58}] 1.0
-hwire m4 $drk_bus [expr {$first_drk + $strip_low}] [expr {$drk_drop + 0.5}] 1.0
+hwire m4 $drk_bus [lindex $columns 1 2 0] [expr {$drk_drop + 0.5}] 1.0
+
+# vss shields
+# m4 lines hang from the vss edge strips of the C_sig columns, under the C_dark pair above the
+# sig bus and over the C_sig pair below the x and drk buses.
+foreach {first last low high end} [list \
+    0 3 [expr {$array_y - 14.3}] [expr {$array_y - 13.8}] [expr {$array_y - 13.3}] \
+    3 4 [expr {$array_y + 13.7}] [expr {$array_y + 14.2}] [expr {$array_y + 13.3}] \
+] {
+    set left [lindex $columns $first 3]
+    set right [lindex $columns $last 3]
+    rect m4 [lindex $left 0] $low [lindex $right 1] $high
+    foreach edge [list $left $right] {
+        rect m4 [lindex $edge 0] $low [lindex $edge 1] $end
+    }
+}
 
 # top plates to the switches
-set sig_drop [expr {[lindex $columns 3 1] + ($strip_low + $strip_high) / 2}]
+set sig_drop [expr {([lindex $columns 3 2 0] + [lindex $columns 3 2 1]) / 2}]
 set y [dict get $channel sig]
 vwire m4 $sig_drop $y $sig_bus 0.52
 via3 $sig_drop $y
@@ -345,9 +406,7 @@ via2 $sig_drop $y
 land sig $y $sig_drop
 set y [dict get $channel drk]
 vwire m4 $drk_drop $y $drk_bus 1.0
-via3 $drk_drop $y
-via2 $drk_drop $y
-land drk $y $drk_drop
+hwire m4 $y [expr {[tcl::mathfunc::min {*}$drk_track] - 0.22}] $drk_drop
 
 # supplies
 set sheet_tap [expr {$sheet_low + 0.5}]

@@ -109,10 +109,10 @@ C {lab_pin.sym} 20 320 0 1 {name=p44 lab=pd}
 C {lab_pin.sym} 20 380 0 1 {name=p45 lab=vss}
 C {lab_pin.sym} 20 350 0 1 {name=p46 lab=vss}
 T {long, off current near 0.3 pA at ff 70 C} 40 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 350 0 0 {name=Cpd model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 350 0 0 {name=Cpd model=cap_mim_m3_1 W=5.75 L=5.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} 450 320 0 1 {name=p49 lab=pd}
 C {lab_pin.sym} 450 380 0 1 {name=p50 lab=vss}
-T {about 55 fF, holds the selection kick
+T {about 73 fF, holds the selection kick
 under 6 mV at 10 pA} 465 390 0 0 0.2 0.2 {}
 T {wire loads, estimated} -150 500 0 0 0.2 0.2 {}
 C {capa.sym} 0 600 0 0 {name=Cwire_pd
