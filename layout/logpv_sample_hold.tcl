@@ -209,7 +209,7 @@ set switches [dict merge $switches [row [list \
     [list Ms1_n $nfet_lvt 1 0.15] \
     [list Ms2_n $nfet_lvt 1 0.15 $top_contact] \
     [list Ms3_n $nfet_lvt 1 0.15 $top_contact] \
-    [list Ms3_dummy $nfet_lvt 0.5 0.15 $top_contact] \
+    [list Ms3_dummy $nfet_lvt 0.42 0.15 $top_contact] \
 ] $switch_row]]
 
 dict for {name device} $switches {

@@ -417,7 +417,7 @@ C {lab_pin.sym} 820 180 0 1 {name=p148 lab=drk}
 C {lab_pin.sym} 820 150 0 1 {name=p149 lab=vss}
 T {as s1 and s2} 840 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 150 0 0 {name=Ms3_dummy
-W=0.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -433,7 +433,7 @@ C {lab_pin.sym} 1280 150 0 0 {name=p146d lab=phi3_n}
 C {lab_pin.sym} 1320 120 0 1 {name=p147d lab=drk}
 C {lab_pin.sym} 1320 180 0 1 {name=p148d lab=drk}
 C {lab_pin.sym} 1320 150 0 1 {name=p149d lab=vss}
-T {half of s3_n on the complement: takes up the charge that s3_n leaves on drk when phi3 falls, inside the valid window} 1340 190 0 0 0.2 0.2 {}
+T {minimum width, near half of s3_n, on the complement: takes up the charge that s3_n leaves on drk when phi3 falls, inside the valid window} 1340 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 150 0 0 {name=Ms3_p
 W=2
 L=0.35
