@@ -43,7 +43,7 @@ doc/figures/%.png: build/layout/%.gds scripts/layout_figure.py
 
 crossings: all
 	signoff run crossings/crossings.toml --only spec || true
-	python3 scripts/crossings_table.py build/signoff/crossings > doc/crossings.rst
+	python3 scripts/crossings_table.py build/signoff/crossings --run "make crossings on commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
 
 demo: all
 	signoff sim signoff/column.toml frame --corner tt

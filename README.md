@@ -77,21 +77,27 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 | folder | contents |
 |---|---|
 | xschem | leaf cells: logpv_pixel, logpv_sample_hold, logpv_ota, logpv_fpn, logpv_bias |
+| layout | Magic scripts of the drawn cells: logpv_sample_hold, logpv_fpn, logpv_ota |
 | spice | logpv_readout and logpv_column, the bench photodiode, and the co-simulation harness of the sequencer |
 | rtl | logpv_sequencer and its co-simulation wrapper |
 | benches | ngspice testbenches, one a row group |
-| scripts | log fit, output steps and settling time of the benches, the column netlist writer and the CPU table |
-| tests | unit tests of the scripts, the Icarus tests of the sequencer, and test inputs |
-| signoff | the sign-off configuration, the locked limits and the list of open items |
-| doc | the design review and the notes on design failures |
+| scripts | log fit, output steps and settling time of the benches, the column netlist writer, the CPU and crossings tables and the layout pictures |
+| tests | unit tests of the scripts, the Icarus tests of the sequencer, test inputs and the planted faults |
+| signoff | the sign-off configurations, the locked limits and the list of open items |
+| crossings | the configuration of the crossings run, outside CI |
+| doc | the design review, the crossings and CPU tables, layout pictures and the notes on design failures |
 
 ## Building and checking
 
-The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A PDK under $PDK_ROOT.
+The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A PDK under $PDK_ROOT. The layout pictures need a Python with KLayout's module, named by $PYTHON_EXE.
 
 ```
-make demo     # reads a frame at typical and prints the outputs
-make check    # what CI runs: netlists, co-simulation libraries, tests, then signoff run
+make demo       # reads a frame at typical and prints the outputs
+make check      # what CI runs: netlists, layouts, co-simulation libraries, tests, then signoff run on every configuration
+make figures    # layout pictures in doc/figures, from build/layout
+make crossings  # every short bench at the crossings of the corners, into doc/crossings.rst (outside CI)
 ```
+
+Each layout script writes build/layout/CELL.gds when Magic runs it. GDS, extracted netlists and waveforms are build products and are not kept in the repository.
 
 The sequencer runs inside ngspice through d_cosim with ngspice's Verilator shim. The Icarus shim was tried first, but it prints an error after every time step that ngspice rejects (doc/notes/cosim-time-reversal.rst). ngspice lower-cases the path of the co-simulation library, so the project must sit in a path with no capitals.
