@@ -77,7 +77,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
 Drawn core
 ----------
 
-The plan for the drawn core was reviewed the same way, against the first circuit's netlists and the kit's extraction tables. Status is as of run RUNID, on the extracted layouts of the three drawn cells.
+The plan for the drawn core was reviewed the same way, against the first circuit's netlists and the kit's extraction tables. Status is as of run a593c7e (the README), on the extracted layouts of the three drawn cells, and of the crossings run in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -94,13 +94,13 @@ The plan for the drawn core was reviewed the same way, against the first circuit
      - serious
      - logpv_ota is its own leaf, connected by logpv_readout between x and out, and logpv_fpn keeps C_f, its switches and their non-overlap logic. The stability bench builds the readout from the real cells, with a pixel in its dark read on col, and breaks the loop at the OTA's inverting input in auto-zero and evaluation, both modes.
      - stability in signoff/column.toml and signoff/logpv_ota.toml
-     - STATUS_D1
+     - fixed, 84.3 to 90.8 degrees over the corners, extracted
    * - D2
      - A phase line beside C_dark's bottom plate (x) couples about 70 aF per um, and with x isolated after phi2 each 1.8 V edge moves out by about 4 mV a fF inside the valid window.
      - serious
      - In logpv_sample_hold the phase and load-control lines run on the logic side, each beside its complement and at least 12 um from the capacitor array, over a metal1 vss sheet under the array. In logpv_fpn x is a short stack from the auto-zero switch to C_f. The extracted coupling of any phase line to x is under 0.07 fF. Adding the hold row also showed the crowbar switch's own injection (2.2 mV at ff_hot slow), fixed by a half-size dummy (doc/notes/crowbar-injection.rst).
      - valid_hold, the project's own row (frame.hold_mv within 2 mV through the valid window)
-     - STATUS_D2
+     - fixed, valid_hold at most -1.32 mV at the corners and -1.71 mV at the crossings
    * - D3
      - A constant selection kick in the model puts it about 6.4 mV off at 10 nA, because the kick decays through the diode in 0.17 us at 10 nA and stays at 10 pA.
      - serious
@@ -112,7 +112,7 @@ The plan for the drawn core was reviewed the same way, against the first circuit
      - serious
      - The fault patch swaps the phases of S1 and S2 in the schematic and in the layout script alike, so LVS matches and the output rises with light.
      - fault_phase_swap, caught by log_slope
-     - STATUS_D4
+     - fixed, the fault is caught by log_slope
    * - D5
      - netgen holds each MIM's w and l to 1% and ignores MF, so a single 22 x 22 um C_dark cannot match nine drawn units, and the old ratio has no small unit count.
      - minor

@@ -5,44 +5,64 @@ This IP is one column of 64 logarithmic pixels with its readout, for SKY130 micr
 ```
         sel[k] rst[k]          phi1 phi2 phi3              phi2
            |     |               |    |    |                |
- pd[k] -> logpv_pixel[k] -col-> logpv_sample_hold --x--> logpv_fpn ----> out (2 pF)
- (photo-    x64, plus a   1 pF   load, C_sig, C_dark,    logpv_ota, C_f,
-  diode)    dummy row            crowbar S3              auto-zero
-                                        ^                    ^
- iref (100 nA), fast_q ----------> logpv_bias --------------+
+ pd[k] -> logpv_pixel[k] -col-> logpv_sample_hold --x--+--> logpv_fpn ---+--> out (2 pF)
+ (photo-    x64, plus a   1 pF   load, C_sig, C_dark,   |    C_f,         |
+  diode)    dummy row            crowbar S3             |    auto-zero    |
+                                        ^               +--> logpv_ota ---+
+                                        |                    (inn = x, inp = vcm)
+ iref (100 nA), fast_q ----------> logpv_bias -----------------^
  run, fast --> logpv_sequencer --> sel, rst_row, park, phi1, phi2, phi3, fast_q, row, valid
 ```
 
-The output is out = vcm - G (V_sig - V_dark), with G = (C_dark / C_f) C_sig / (C_sig + C_dark) near 1.1. The signal is held on C_sig and joined to C_dark by a crowbar switch in evaluation, so the output falls with light although the signal is read first.
+The output is out = vcm - G (V_sig - V_dark), with G = (C_dark / C_f) C_sig / (C_sig + C_dark) = 1.125. The signal is held on C_sig and joined to C_dark by a crowbar switch in evaluation, so the output falls with light although the signal is read first.
 
 ## Results
 
-Every figure below comes from one run of the sign-off tool, `signoff run signoff/column.toml` on commit 0ff3261 (2026-12-21), called run 0ff3261 below, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), on the schematic netlists (no layout is drawn yet). The worst value over the corners and modes is given.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit a593c7e, called run a593c7e below, which runs `signoff run` on the four configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) are simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics, which carry estimated wire loads. This is written "extracted core" below. signoff's own table writes such a figure as met "on the schematic", because part of the circuit is still a schematic.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
-| log_slope | 45 to 85 mV/decade | 55.6 to 70.4 mV/decade | ss_cold fast, ff_hot slow | schematic |
-| log_deviation | 12 mV or less | 1.43 mV | ss_cold fast | schematic |
-| fpn_10p (sigma, 20 samples) | 3 mV or less | 0.99 mV | ff_hot slow | schematic |
-| fpn_10n (sigma, 20 samples) | 3 mV or less | 1.22 mV | ff_hot slow | schematic |
-| settle_fast | 1 us or less | 0.61 us | ss_cold | schematic (open: layout not drawn) |
-| settle_slow | 10 us or less | 4.38 us | ss_cold | schematic (open: layout not drawn) |
-| current_fast, iref included | 16 uA or less | 13.70 uA | tt | schematic |
-| current_slow, iref included | 2.5 uA or less | 1.95 uA | tt | schematic |
-| lag (stretch) | 5 mV or less | 0.12 mV | ff_hot | schematic |
-| frame_read | 45 mV or more | 56.4 mV | ss_cold fast | schematic, sequencer co-simulated |
-| column_read | 12 mV or less | 1.98 mV | tt | schematic, sequencer co-simulated |
-| stability | 60 degrees or more | 80.3 degrees | ss_cold | schematic |
+| log_slope | 45 to 85 mV/decade | 56.7 to 71.0 mV/decade | ss_cold fast (least) | extracted core |
+| log_deviation | 12 mV or less | 1.30 mV | ss_cold fast | extracted core |
+| fpn_10p (sigma, 20 samples) | 3 mV or less | 0.88 mV | ff_hot slow | extracted core |
+| fpn_10n (sigma, 20 samples) | 3 mV or less | 1.12 mV | ff_hot slow | extracted core |
+| settle_fast | 1 us or less | 0.656 us | ss_cold | extracted core |
+| settle_slow | 10 us or less | 4.65 us | ss_cold | extracted core |
+| current_fast, iref included | 16 uA or less | 13.79 uA | tt | extracted core |
+| current_slow, iref included | 2.5 uA or less | 1.96 uA | tt | extracted core |
+| lag (stretch) | 5 mV or less | 0.088 mV | ss_cold | extracted core |
+| frame_read | 45 mV or more | 56.9 mV | ss_cold fast | extracted core, sequencer co-simulated |
+| column_read | 12 mV or less | 2.60 mV | tt | extracted core, sequencer co-simulated |
+| stability | 60 degrees or more | 84.3 degrees | ss_cold | extracted core |
 | logic_reset | 0 unknowns | 0 | Icarus | RTL |
 | model_match | 5 mV or less | open: no model yet | | |
 | logic_bench | 0 failures | open: waits for the model | | |
 | flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | open: no flow run yet | | |
-| selection_kick (own row) | within 6 mV | 5.40 mV | ff_hot fast | schematic |
-| idle_read (own row) | 5 mV or less | 0.21 mV | tt | schematic |
+| selection_kick (own row) | within 6 mV | 4.31 mV | ff_hot fast | extracted core |
+| valid_hold (own row) | within 2 mV | -1.32 mV | ss_cold slow | extracted core, sequencer co-simulated |
+| idle_read (own row) | 5 mV or less | 0.17 mV | tt | extracted core |
 
-Other figures of the same run: the lowest output-side fold node in evaluation is 1.15 V (ss_cold fast), the drift of an unselected 10 pA pixel while three brighter rows are read is under 0.005 mV, and the output moves by at most 2.1 mV between the start and the end of its valid window (ff_hot slow).
+Other figures of the same run: the lowest output-side fold node in evaluation is 1.16 V (ss_cold fast), and the drift of an unselected 10 pA pixel while three brighter rows are read is under 0.013 mV. The column configuration's planted fault (fault_phase_swap) was caught by log_slope.
 
-Figures marked open are listed in signoff/pending with their reason. The CPU time of each bench run of run 0ff3261 is in doc/cpu_time.rst.
+Figures marked open are listed in signoff/pending with their reason. The CPU time of each bench run of run a593c7e is in doc/cpu_time.rst. The whole of .ci/run took 27.6 minutes on 8 cores, of which the 64-row column bench took 14.8 minutes beside the other benches. That host was slower than the one of the earlier records: there the column bench of commit 9cfeb49, run alone on the schematic, took 778 s, against 280 s in run 0ff3261, and the present column bench took 563 s alone with the drawn cells extracted.
+
+## Drawn cells
+
+Each drawn cell is one Magic script in layout/, which places the kit's devices through Magic's sky130 generators and wires them by hand. Each has its own configuration (signoff/CELL.toml, kind analog), which lists all three drawn cells with their layouts and judges the cell's row on the extracted netlists. All three passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run a593c7e, with the verdict SIGNOFF PASS.
+
+| cell | area | wiring capacitance | row (worst of three corners) | picture |
+|---|---|---|---|---|
+| logpv_sample_hold | 4001 um2 | 283 fF | settle_fast 0.656 us | doc/figures/logpv_sample_hold.png |
+| logpv_fpn | 1693 um2 | 146 fF | settle_fast 0.656 us | doc/figures/logpv_fpn.png |
+| logpv_ota | 5275 um2 | 259 fF | stability 84.3 degrees | doc/figures/logpv_ota.png |
+
+Areas and wiring capacitance are signoff's figures CELL.area_um2 and CELL.wiring_fF. The pictures are made by `make figures` (scripts/layout_figure.py) from the GDS that the scripts write.
+
+C_sig and C_dark are nine MIM units of 7.3 x 7.3 um each, in six interleaved columns of three, with C_dark's bottom plate on x and a metal1 vss sheet under the array. C_f is four units of the same MIM, so G = 9/4 x 1/2 = 1.125. The phase lines of the sample-and-hold run on the logic side, each beside its complement and at least 12 um from the array. The lines onto the floating hold nodes are kept apart and shielded, because in the valid window each fF from col or sig onto drk or x moves the output (doc/notes/crowbar-injection.rst). The OTA's input pair is common-centroid with dummies, and its fold sources, tail and bottom mirror are interdigitated rows of fingers. The layout fault fault_missing_via (one via1 left out of logpv_fpn's script) was caught by lvs in its configuration.
+
+## Crossings
+
+`make crossings` runs the short benches (transfer, settle, stability, frame and idle) once at the crossings of the ranges, outside CI: ss and ff at 1.62 V and 1.98 V, each at 0 C and 70 C, sf and fs at 1.62 V at both temperatures, and ss and ff with their passives reversed, all with the drawn cells extracted. The last run (commit d24a78c) met every row of those benches, the project's own rows included, at all fourteen crossings (doc/crossings.rst). The run before it missed two of the project's own rows: selection_kick gave 6.58 mV at sf, 1.62 V, 70 C in fast mode, and valid_hold -4.33 mV at ss, 1.62 V, 0 C with low capacitors in slow mode. Both were mended at their cause (doc/notes/selection-kick-crossing.rst and doc/notes/crowbar-injection.rst).
 
 ## Ports of logpv_column
 
