@@ -26,8 +26,7 @@ def read_values(path):
             except ValueError:
                 raise ValueError(f"{path}:{number}: value {value!r} is not a number") from None
             values.setdefault(row, {}).setdefault(where, []).append(number_value)
-            unit_seen, netlists = about.setdefault(row, (unit, set()))
-            netlists.add(netlist)
+            about.setdefault(row, (unit, set()))[1].add(netlist)
     if not values:
         raise ValueError(f"{path}: no values")
     return values, about
