@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification found two more cases (C1 and C2). Each finding below names its failing case, the fix that the design carries, and the run or row that covers it. Status is as of run 0ff3261, the sign-off run recorded in the README, at the typical corner and at the two corners of the locked limits, on the schematic.
+The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification found two more cases (C1 and C2). Each finding below names its failing case, the fix that the design carries, and the run or row that covers it. Status is as of run a593c7e, the sign-off run recorded in the README, at the typical corner and at the two corners of the locked limits, with the three drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -36,24 +36,24 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - serious
      - Each drawn block gets a configuration of kind analog and its layout key.
      - settle_fast, settle_slow on the extracted netlist, lvs
-     - open: nothing is drawn yet, and the settle rows are judged on the schematic (listed in signoff/pending)
+     - fixed, logpv_sample_hold, logpv_fpn and logpv_ota each pass drc, lvs and pex in their own configuration, the settle rows run on the extracted netlists, and fault_missing_via is caught by lvs
    * - R5
      - A 10 MHz clock as an ngspice source makes two 5 ms frames take 7 to 19 minutes.
      - serious for CI time
      - The clock and reset are generated inside the co-simulated sequencer, the phase sources of the other benches pulse only in the slots of a frame, and the column run stops at the 64th read.
      - CPU time table in doc/cpu_time.rst
-     - fixed, frame runs under 17 s and the column run 280 s
+     - fixed for CI: the whole .ci/run took 27.6 minutes on 8 cores. Frame runs took under 45 s, but the column run took 885 s beside seven other runs, over its 10-minute budget, on a host where the column run of run 0ff3261's commit took 778 s alone (563 s alone for the present one)
    * - R6
      - Fold sources that carry less than the tail let the output-side fold node collapse during evaluation, and settling is about 0.8 us against a 0.65 us budget.
      - minor
      - Each fold source is 27 units against a tail of 25 units, so it carries the tail plus the output branch.
      - settle (fast_us, slow_us, and fold_fast_v and fold_slow_v, the lowest output-side fold node in evaluation)
-     - fixed, rows met, fold node at least 1.15 V
+     - fixed, rows met, fold node at least 1.16 V
    * - R7
      - With evaluation as the last step of a row, valid lasts one cycle.
      - minor
      - valid runs from the end of evaluation until the next phi2 rises.
-     - Icarus bench (width and position of valid), frame (hold_N_mv, the output sampled early and late in the window)
+     - Icarus bench (width and position of valid), frame (valid_hold, the largest move of out through the window)
      - fixed
    * - R8
      - A select pfet in the follower's well forward-biases when a bright row lifts col above a dim pixel's source.
@@ -64,7 +64,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
    * - C1
      - After deselection a follower drains its own source, so one frame later s must rise by about 0.5 V and the 10 pA row reads with a kick of 22 mV (pixel bench, tt and ss, second read after 5 ms). Transfer and fpn read from the operating point would not see it.
      - serious
-     - A sel-driven switch in the follower drain, 1 um long, keeps s at its last level, and about 55 fF of MIM on pd brings the kick under 6 mV at every corner. Transfer, fpn and frame read on the second frame, after reset and a 5 ms exposure.
+     - A sel-driven switch in the follower drain, 1 um long, keeps s at its last level, and a MIM on pd (5.75 x 5.75 um, about 73 fF, enlarged after the crossings run) brings the kick under 6 mV at every corner and crossing. Transfer, fpn and frame read on the second frame, after reset and a 5 ms exposure.
      - selection_kick (kick_mv at most 6 mV), transfer, fpn, frame
      - held for the plan, fixed
    * - C2
