@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 -include logic.mk
 
-.PHONY: all netlist layout test signoff check demo figures crossings clean
+.PHONY: all netlist layout test signoff check demo figures crossings noise datasheet clean
 all: netlist layout cosim
 
 netlist: $(NETLISTS)
@@ -44,6 +44,20 @@ doc/figures/%.png: build/layout/%.gds scripts/layout_figure.py
 crossings: all
 	signoff run crossings/crossings.toml --only spec || true
 	python3 scripts/crossings_table.py build/signoff/crossings --run "make crossings on commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
+
+# temporal noise estimate of the datasheet, from .noise at the held phases (outside CI)
+noise: netlist layout
+	signoff sim datasheet/noise.toml noise --corner tt --out build/signoff/noise
+	python3 scripts/noise_table.py build/signoff/noise/spec/noise/tt \
+		--run "make noise on commit $$(git rev-parse --short HEAD)" > build/signoff/noise/datasheet_noise.rst
+	cp build/signoff/noise/datasheet_noise.rst doc/datasheet_noise.rst
+
+# datasheet plots and electrical table from a finished run, named as the docs name it
+RUN ?= build/signoff/column
+RUN_NAME ?= run $(shell git rev-parse --short HEAD)
+datasheet:
+	python3 scripts/datasheet_figures.py $(RUN) --run "$(RUN_NAME)" --table build/datasheet_electrical.rst
+	cp build/datasheet_electrical.rst doc/datasheet_electrical.rst
 
 demo: all
 	signoff sim signoff/column.toml frame --corner tt
