@@ -1,0 +1,255 @@
+Log-PV light-sensing column for SKY130
+======================================
+
+logpv_column is one column of 64 logarithmic photoreceptors with its readout, for SKY130 microcontrollers. Each pixel is a Log-PV photoreceptor: a p+/n-well photodiode in photovoltaic mode, whose open-circuit voltage follows the log of the photocurrent at about 60 mV per decade with no integration time. A row is read twice through the pixel's pfet_01v8_lvt follower, first at the open-circuit voltage and then with the diode shorted by its reset switch. A switched-capacitor stage subtracts the two reads, so the follower threshold and the column offsets cancel, and drives a single-ended output that falls as light rises:
+
+    out = vcm - G (V_sig - V_dark),  G = (C_dark / C_f) C_sig / (C_sig + C_dark) = 1.125
+
+The column runs in a fast mode (3.9 us a row, about 14 uA) or a slow mode (38 us a row, about 2 uA), chosen by one pin. The logpv_sequencer block drives the rows and the three column phases from a 10 MHz clock.
+
+Every figure in this manual names the run that made it and says whether it comes from the schematic, the extracted layout or the model. "Extracted core" means that the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) were simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics with estimated wire loads. The results below come from run a593c7e, a run of ``.ci/run`` on a clean clone that calls ``signoff run`` on every configuration in signoff/.
+
+Block diagram
+-------------
+
+::
+
+          sel[k] rst[k]          phi1 phi2 phi3              phi2
+             |     |               |    |    |                |
+   pd[k] -> logpv_pixel[k] -col-> logpv_sample_hold --x--+--> logpv_fpn ---+--> out
+   (photo-    x64, plus a   1 pF   load, C_sig, C_dark,   |    C_f,         |
+    diode)    dummy row            crowbar S3             |    auto-zero    |
+                                          ^               +--> logpv_ota ---+
+                                          |                    (inn = x, inp = vcm)
+   iref (100 nA), fast_q ----------> logpv_bias -----------------^
+   run, fast --> logpv_sequencer --> sel, rst_row, park, phi1, phi2, phi3, fast_q, row, valid
+
+The pixel contains the follower, a select switch (CMOS pair) between the follower's source and the column line, a sel-driven switch in the follower's drain, an nfet_g5v0d10v5 reset switch across the diode and a 5.75 x 5.75 um MIM capacitor on pd. An unselected pixel is isolated from the column line. The column load is switched on only while phi1 or phi2 is high, so between reads the line holds the last dark level. Before each frame the sequencer selects the dummy row (park), whose follower gate is on vss, together with phi2, to set the line to the dark level.
+
+logpv_sample_hold holds the signal on C_sig (nine 7.3 x 7.3 um MIM units) and the dark level on C_dark (nine units, bottom plate on x). In evaluation the crowbar switch S3 joins their top plates. logpv_fpn contains C_f (four units), the auto-zero switch and the switches of C_f's far plate. logpv_ota is a folded cascode with an NMOS input pair. logpv_bias mirrors iref into the load and OTA biases and adds mirror units when fast_q is high. Every current derives from iref, so no start-up circuit is needed.
+
+Pins
+----
+
+Ports of the subcircuit logpv_column (spice/logpv_column.spice), in order:
+
+============================ ========= ===================================================================
+port                         direction function
+============================ ========= ===================================================================
+vdd, vss                     supply    1.62 to 1.98 V, and ground; vss also ties the substrate
+iref                         in        100 nA reference current, sunk from the pin by the bias generator
+vcm                          in        0.9 V common mode of the FPN stage
+fast_q                       in        speed: low for slow mode, high for fast mode
+park                         in        selects the dummy row, to set the column line to the dark level
+phi1, phi2, phi3             in        signal read, dark read with auto-zero, evaluation
+out                          out       compensated output, for a load of 2 pF
+sel0 to sel63                in        row select, 1.8 V logic, one row at a time
+rst0 to rst63                in        pixel reset, 1.8 V logic
+pd0 to pd63                  analog    photodiode anodes; each diode's cathode (its n-well) is on vss
+============================ ========= ===================================================================
+
+phi1, phi2 and phi3 must never be high together, and a clock cycle must separate any two of them. The subcircuit contains one kit inverter per row (sky130_fd_sc_hd__inv_1) to make the complement of each select line.
+
+The photodiodes are not part of the subcircuit. The bench photodiode (spice/photodiode.spice) is a p+/n-well junction with 1 fA saturation current at 27 C, 10 fF and an ideal photocurrent source, and every figure below uses it.
+
+Operating conditions
+--------------------
+
+=========================== =============== ======= =============== ======================================
+parameter                   least           typical greatest        note
+=========================== =============== ======= =============== ======================================
+supply vdd                  1.62 V          1.8 V   1.98 V
+temperature                 0 C             27 C    70 C
+iref                                        100 nA                  sunk from the iref pin
+vcm                                         0.9 V                   driven through 100 ohm in the benches
+photocurrent of a pixel     10 pA                   10 nA           range of the transfer rows
+load on out                                 2 pF
+clock of logpv_sequencer                    10 MHz
+frame period                                5 ms                    shorter frames were not simulated
+=========================== =============== ======= =============== ======================================
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). The short benches also ran at the crossings of these ranges (ss and ff at both supplies and temperatures, sf and fs at 1.62 V, and ss and ff with their passives reversed), where every row was met (doc/crossings.rst, make crossings on commit d24a78c).
+
+Electrical characteristics
+--------------------------
+
+The table is generated from signoff's report of the run named in its first line. Least and greatest are taken over the corners tt, ss_cold and ff_hot, typical is the value at tt, and a row with a mode column was run in each speed mode. FPN figures are the sigma of 20 fixed-seed mismatch samples at each corner and mode. A row marked pending has no figure in that run, for the reason given.
+
+.. include:: datasheet_electrical.rst
+
+================ ==========================================================================================================
+row              measurement
+================ ==========================================================================================================
+log_slope        fall of out per decade of photocurrent, fitted from 10 pA to 10 nA over seven half-decade rows
+log_deviation    largest distance of a read from that fitted line
+fpn_10p          sigma of out over 20 mismatch samples with a 10 pA row, read on the frame after its reset, no trim
+fpn_10n          the same at 10 nA
+settle_fast      time from the start of evaluation until out stays within 2 mV of its final value, 10 nA row, fast mode
+settle_slow      the same in slow mode
+current_fast     average supply current over a row period in steady reading, fast mode, the 100 nA reference included
+current_slow     the same in slow mode
+lag              error of the first read after a step from 10 nA down to 10 pA and one reset, 5 ms frame
+frame_read       smallest output step per decade of four rows lit a decade apart, read by the sequencer in the second frame
+column_read      deviation from the fitted log line of all 64 rows lit from 10 pA to 10 nA, one fast frame
+stability        phase margin of the OTA loop in auto-zero and evaluation, 2 pF load
+model_match      largest difference between the real-number model and the transistors over the transfer points
+logic_bench      failed checks of the sequencer's self-checking bench around the column model
+logic_reset      sequencer outputs unknown after reset, in Icarus
+flow_violations  routing, DRC and antenna violations of the routed sequencer
+flow_setup       worst setup slack of the routed sequencer at the slow and fast corners, 5% derate
+flow_hold        worst hold slack of the routed sequencer at the slow and fast corners, 5% derate
+selection_kick   lift of a 10 pA pixel's pd from before its selection to the end of phi1
+valid_hold       largest move of out through the valid window, across the fall of phi3 and the next phi1
+idle_read        first read of a 10 pA row after a long idle, against the read one frame later
+================ ==========================================================================================================
+
+column_read and the two current rows ran at tt only. lag is a stretch row and gates nothing.
+
+Transfer
+~~~~~~~~
+
+.. figure:: figures/datasheet_transfer.png
+
+   Output against photocurrent at tt, ss_cold and ff_hot in both modes, extracted core, from the transfer bench of run a593c7e. Each point is one row read on the frame after its reset. That run had no model bench, so the plot shows the transistors only.
+
+The slope follows the diode's open-circuit voltage, which rises with absolute temperature, so the output spans about 0.79 V at 10 pA and ff_hot down to 0.37 V at 10 nA and ss_cold. In the dark out sits near vcm.
+
+Settling
+~~~~~~~~
+
+.. figure:: figures/datasheet_settle.png
+
+   out minus its final value from the start of evaluation, for a 10 nA row after a dark park, extracted core, from the settle bench of run a593c7e. The scale is linear inside the 2 mV band and logarithmic outside it.
+
+Fixed-pattern noise
+~~~~~~~~~~~~~~~~~~~
+
+.. figure:: figures/datasheet_fpn.png
+
+   Spread of out over 20 mismatch samples at each corner and mode, at 10 pA and 10 nA, extracted core, from the fpn bench of run a593c7e. The sigma of each set is printed above it.
+
+Temporal noise
+~~~~~~~~~~~~~~
+
+The temporal noise at the output is an estimate from ngspice's .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The deck benches/noise.sp holds the chain in each phase of a row at tt, with one pixel on the column and the drawn cells extracted, and integrates the noise of the node that the phase samples. The signal read gives the noise of C_sig's top plate. The dark read with auto-zero gives the combination that evaluation carries to the output, G v(drk) - (1 + G) v(x) + v(f), where f is C_f's far plate. Evaluation gives the noise of out itself. The sampled parts and the evaluation part are added in power, with the signal read scaled by G.
+
+The photodiode node is reset between the two reads, so its sources (the diode's shot noise, the photocurrent's shot noise, which the deck adds because ngspice's current sources are silent, and the reset switch) are integrated from 1 Hz. Every other source is seen by both reads of a pair and partly cancels, so it is integrated only above 1 / (2 pi t), where t is the time between the two samples: 1.1 us and 10.5 us between the signal and dark samples in fast and slow mode, and 1.2 us and 11.5 us between the end of auto-zero and the sample of out. The reset switch is an nfet_g5v0d10v5, for which the kit can give negative thermal noise when it is fully on. Its part was checked in the dark read and is positive and small (0.04 mV at the sampled node). The switches S1, S2 and S3 and the auto-zero switch are 1.8 V devices. The reference current and vcm come from the bench and are taken as noiseless apart from vcm's 100 ohm.
+
+.. include:: datasheet_noise.rst
+
+The pixel and column part is dominated by the bias generator's reference mirror, which modulates the follower's load current. The photodiode part (about 0.25 mV at 10 pA) is smaller than the 0.7 mV kT/C figure of the design review, because the MIM capacitor added on pd raises the node to about 75 fF. Run ``make noise`` to repeat the estimate; it runs the noise bench through datasheet/noise.toml at tt, outside CI.
+
+Row timing
+----------
+
+Each frame takes the requested speed, parks the column line with the dummy row and phi2, reads the rows in order, and then idles to the frame period. Between frames phi3 stays high and valid holds the last row. Step lengths are in cycles of the 10 MHz clock:
+
+=============================================== ============ =============
+step                                            fast         slow
+=============================================== ============ =============
+sel[k] and phi1 (signal read, load on)          15           150
+gap                                             1            5
+rst_row[k] and phi2 (dark read, auto-zero)      10           100
+gap, then sel[k] and rst_row[k] fall            1            5
+phi3 (evaluation)                               11           115
+gap before the next row's phi1                  1            5
+row                                             39 (3.9 us)  380 (38 us)
+=============================================== ============ =============
+
+valid rises 11 cycles (fast) or 110 cycles (slow) into phi3, when out is settled, and falls when the next phi2 rises. An ADC may sample out at any time while valid is high, and row gives the row that is on out. A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle. A pixel is exposed for one frame between its reset and its next read.
+
+Sequencer
+---------
+
+logpv_sequencer (rtl/logpv_sequencer.sv) is synchronous to clk, with an asynchronous active-low reset that is released through a two-stage synchroniser. run and fast are synchronised on entry. Every line to the column comes straight from a flip-flop.
+
+============= ========= ==================================================================================
+port          direction function
+============= ========= ==================================================================================
+clk           in        clock, 10 MHz nominal
+rst_n         in        asynchronous reset, active low
+run           in        frames repeat while high
+fast          in        requested speed, taken at a frame boundary
+sel[63:0]     out       row select, one-hot
+rst_row[63:0] out       pixel reset, one-hot
+park          out       dummy row select, before each frame
+phi1          out       signal read
+phi2          out       dark read and auto-zero
+phi3          out       evaluation, high between frames
+fast_q        out       speed pin of the column
+row[5:0]      out       row whose value is on out
+valid         out       out may be sampled
+============= ========= ==================================================================================
+
+============== ======= ================================================================
+parameter      default meaning
+============== ======= ================================================================
+ROWS           64      rows read in each frame
+FRAME_CYCLES   50000   frame period in clock cycles (5 ms at 10 MHz)
+SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 10 MHz)
+============== ======= ================================================================
+
+The sequencer passes its Icarus reset test (logic_reset in the table). Its self-checking bench around the column model and its run through the kit's OpenROAD flow are not in run a593c7e:
+
+================================= ===========================================================
+figure                            value
+================================= ===========================================================
+self-checking bench failures      pending: the bench waits for the column model
+cell area after the flow          pending: no flow run yet
+worst setup slack, slow and fast  pending: no flow run yet
+worst hold slack, slow and fast   pending: no flow run yet
+routing, DRC and antenna errors   pending: no flow run yet
+routed block picture              pending: doc/figures/logpv_sequencer.png is made by the flow
+================================= ===========================================================
+
+Supply current
+--------------
+
+================ ============= ============= =========== ===============================
+mode             current (tt)  power (1.8 V) row time    from
+================ ============= ============= =========== ===============================
+fast             13.79 uA      24.8 uW       3.9 us      extracted core, run a593c7e
+slow             1.96 uA       3.5 uW        38 us       extracted core, run a593c7e
+================ ============= ============= =========== ===============================
+
+The current is the average supply current over a row period in steady reading, with the 100 nA reference included. The specification bounds it at the typical corner only, and it was not simulated at the other corners. The follower load draws current only during phi1 and phi2. The sequencer's current is not included.
+
+Area
+----
+
+The drawn cells were checked by DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run a593c7e.
+
+================== ========= ========================= ================================
+cell               area      wiring capacitance        picture
+================== ========= ========================= ================================
+logpv_sample_hold  4001 um2  283 fF                    figures/logpv_sample_hold.png
+logpv_fpn          1693 um2  146 fF                    figures/logpv_fpn.png
+logpv_ota          5275 um2  259 fF                    figures/logpv_ota.png
+================== ========= ========================= ================================
+
+The pixel, the bias generator and the row drivers are not drawn. The area a pixel needs is an estimate from its schematic (xschem/logpv_pixel.sch), not from a layout:
+
+=============================================== ================ ==========================================================
+part                                            estimated area   basis
+=============================================== ================ ==========================================================
+photodiode, p+ in its own n-well on vss          about 20 um2     10 fF at 0.74 fF/um2 and 0.1 fF/um of edge, with well tap
+follower, pfet_01v8_lvt W 0.42 L 0.5             about 8 um2      own n-well, tied to its source
+select pfet, pfet_01v8_lvt W 5 L 0.35            about 13 um2     own n-well on vdd
+select nfet W 3 L 0.15, drain nfet W 0.42 L 1    about 6 um2
+reset, nfet_g5v0d10v5 W 0.42 L 4                 about 9 um2      5 V device with its wider spacing
+wiring, well spacing (1.27 um between n-wells)   about 60 um2     about as much again as the devices
+MIM on pd, 5.75 x 5.75 um                        about 45 um2     with its metal3 enclosure and spacing
+=============================================== ================ ==========================================================
+
+The MIM capacitor is on metal3 and metal4 and can be placed over the pixel's transistors, but it must sit beside the photodiode, not over it, to avoid shading the diode. A pixel then needs about 120 to 165 um2 (roughly 11 x 11 um to 13 x 13 um), the larger figure when the MIM cannot share the transistors' area. The photodiode junction covers about a tenth of that. A column of 64 such pixels is about 0.7 to 0.85 mm long, plus the readout.
+
+What was not simulated
+----------------------
+
+- The pixel and the bias generator have no layout. They are simulated as schematics with estimated wire loads and junction areas.
+- The photodiode is a bench model with an ideal photocurrent source. Spectral response, dark current of a drawn diode and optical crosstalk are not modelled.
+- Temporal noise is an estimate from .noise at held operating points, at tt only, not a transient noise simulation.
+- The 64-row column bench and the supply current ran at tt only. frame_read covers the main function at every corner with four rows.
+- Supply rejection, supply and reference noise, power-up, and ESD were not simulated. The reference current and vcm come from bench sources.
+- The real-number model, its agreement with the transistors (model_match), the sequencer's self-checking bench and the OpenROAD flow are not in run a593c7e. They are marked pending above.
+- The 16-column array with shared bias is not part of this IP.

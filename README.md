@@ -16,6 +16,8 @@ This IP is one column of 64 logarithmic pixels with its readout, for SKY130 micr
 
 The output is out = vcm - G (V_sig - V_dark), with G = (C_dark / C_f) C_sig / (C_sig + C_dark) = 1.125. The signal is held on C_sig and joined to C_dark by a crowbar switch in evaluation, so the output falls with light although the signal is read first.
 
+The user's reference is the datasheet, doc/datasheet.rst: pins, operating conditions, the electrical table with its plots, row timing, the sequencer, current, area and an estimate of the temporal noise.
+
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone of commit a593c7e, called run a593c7e below, which runs `signoff run` on the four configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) are simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics, which carry estimated wire loads. This is written "extracted core" below. signoff's own table writes such a figure as met "on the schematic", because part of the circuit is still a schematic.
@@ -105,17 +107,20 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 | tests | unit tests of the scripts, the Icarus tests of the sequencer, test inputs and the planted faults |
 | signoff | the sign-off configurations, the locked limits and the list of open items |
 | crossings | the configuration of the crossings run, outside CI |
-| doc | the design review, the crossings and CPU tables, layout pictures and the notes on design failures |
+| datasheet | the configuration of the noise estimate, outside CI |
+| doc | the datasheet, the design review, the crossings and CPU tables, layout pictures and the notes on design failures |
 
 ## Building and checking
 
-The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A PDK under $PDK_ROOT. The layout pictures need a Python with KLayout's module, named by $PYTHON_EXE.
+The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A PDK under $PDK_ROOT. The layout pictures need a Python with KLayout's module, named by $PYTHON_EXE. The datasheet's plots need matplotlib for python3, installed here from PyPI with `pip install matplotlib` (or Debian's package python3-matplotlib). CI does not need it: the tests of the plot script read the run without plotting.
 
 ```
 make demo       # reads a frame at typical and prints the outputs
 make check      # what CI runs: netlists, layouts, co-simulation libraries, tests, then signoff run on every configuration
 make figures    # layout pictures in doc/figures, from build/layout
 make crossings  # every short bench at the crossings of the corners, into doc/crossings.rst (outside CI)
+make noise      # temporal noise estimate at tt, into doc/datasheet_noise.rst (outside CI)
+make datasheet RUN=build/signoff/column RUN_NAME="run 1234abc"   # datasheet plots and electrical table from a finished run
 ```
 
 Each layout script writes build/layout/CELL.gds when Magic runs it. GDS, extracted netlists and waveforms are build products and are not kept in the repository.
