@@ -7,7 +7,7 @@ logpv_column is one column of 64 logarithmic photoreceptors with its readout, fo
 
 The column runs in a fast mode (3.9 us a row, about 14 uA) or a slow mode (38 us a row, about 2 uA), chosen by one pin. The logpv_sequencer block drives the rows and the three column phases from a 10 MHz clock.
 
-Every figure in this manual names the run that made it and says whether it comes from the schematic, the extracted layout or the model. "Extracted core" means that the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) were simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics with estimated wire loads. The results below come from run a593c7e, a run of ``.ci/run`` on a clean clone that calls ``signoff run`` on every configuration in signoff/.
+Every figure in this manual names the run that made it and says whether it comes from the schematic, the extracted layout or the model. "Extracted core" means that the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) were simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics with estimated wire loads. The results below come from |run|, a run of ``.ci/run`` on a clean clone that calls ``signoff run`` on every configuration in signoff/.
 
 Block diagram
 -------------
@@ -110,7 +110,7 @@ Transfer
 
 .. figure:: figures/datasheet_transfer.png
 
-   Output against photocurrent at tt, ss_cold and ff_hot in both modes, extracted core, from the transfer bench of run a593c7e. Each point is one row read on the frame after its reset. That run had no model bench, so the plot shows the transistors only.
+   Output against photocurrent at tt, ss_cold and ff_hot in both modes, extracted core, from the transfer bench of |run|. Each point is one row read on the frame after its reset. |model_note|
 
 The slope follows the diode's open-circuit voltage, which rises with absolute temperature, so the output spans about 0.79 V at 10 pA and ff_hot down to 0.37 V at 10 nA and ss_cold. In the dark out sits near vcm.
 
@@ -119,14 +119,14 @@ Settling
 
 .. figure:: figures/datasheet_settle.png
 
-   out minus its final value from the start of evaluation, for a 10 nA row after a dark park, extracted core, from the settle bench of run a593c7e. The scale is linear inside the 2 mV band and logarithmic outside it.
+   out minus its final value from the start of evaluation, for a 10 nA row after a dark park, extracted core, from the settle bench of |run|. The scale is linear inside the 2 mV band and logarithmic outside it.
 
 Fixed-pattern noise
 ~~~~~~~~~~~~~~~~~~~
 
 .. figure:: figures/datasheet_fpn.png
 
-   Spread of out over 20 mismatch samples at each corner and mode, at 10 pA and 10 nA, extracted core, from the fpn bench of run a593c7e. The sigma of each set is printed above it.
+   Spread of out over 20 mismatch samples at each corner and mode, at 10 pA and 10 nA, extracted core, from the fpn bench of |run|. The sigma of each set is printed above it.
 
 Temporal noise
 ~~~~~~~~~~~~~~
@@ -189,7 +189,7 @@ FRAME_CYCLES   50000   frame period in clock cycles (5 ms at 10 MHz)
 SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 10 MHz)
 ============== ======= ================================================================
 
-The sequencer passes its Icarus reset test (logic_reset in the table). Its self-checking bench around the column model and its run through the kit's OpenROAD flow are not in run a593c7e:
+The sequencer passes its Icarus reset test (logic_reset in the table). Its self-checking bench around the column model and its run through the kit's OpenROAD flow were not in run a593c7e:
 
 ================================= ===========================================================
 figure                            value
@@ -205,14 +205,7 @@ routed block picture              pending: doc/figures/logpv_sequencer.png is ma
 Supply current
 --------------
 
-================ ============= ============= =========== ===============================
-mode             current (tt)  power (1.8 V) row time    from
-================ ============= ============= =========== ===============================
-fast             13.79 uA      24.8 uW       3.9 us      extracted core, run a593c7e
-slow             1.96 uA       3.5 uW        38 us       extracted core, run a593c7e
-================ ============= ============= =========== ===============================
-
-The current is the average supply current over a row period in steady reading, with the 100 nA reference included. The specification bounds it at the typical corner only, and it was not simulated at the other corners. The follower load draws current only during phi1 and phi2. The sequencer's current is not included.
+The supply current is the average over a row period in steady reading, with the 100 nA reference included, and is given in the electrical table as current_fast and current_slow. In run a593c7e it was 13.79 uA in fast mode and 1.96 uA in slow mode at tt, which is 24.8 uW and 3.5 uW at 1.8 V (extracted core). The specification bounds the current at the typical corner only, and it was not simulated at the other corners. The follower load draws current only during phi1 and phi2, and the sequencer's current is not included.
 
 Area
 ----

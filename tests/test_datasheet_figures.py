@@ -99,6 +99,16 @@ class ElectricalTable(unittest.TestCase):
         self.assertIn("extracted core", out)
         self.assertNotIn("extracted core", self.table(cells=False)[1])
 
+    def test_substitutions_follow_the_run(self):
+        folder = build_run(self)
+        page = datasheet_figures.electrical_page(folder, CONFIG, "run test")
+        self.assertIn(".. |run| replace:: run test", page)
+        self.assertIn("transistors only", page)
+        (folder / "spec" / "model" / "tt").mkdir(parents=True)
+        (folder / "spec" / "model" / "tt" / "model_compare.csv").write_text(
+            "mode,current_a,transistor_v,model_v\nfast,1e-11,0.645,0.647\n")
+        self.assertNotIn("transistors only", datasheet_figures.electrical_page(folder, CONFIG, "run test"))
+
     def test_missing_row_is_pending_with_its_reason(self):
         _, out = self.table()
         line = next(line for line in out.splitlines() if line.startswith("model_match"))
