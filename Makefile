@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 -include logic.mk
 
-.PHONY: all netlist layout test signoff check demo figures crossings clean
+.PHONY: all netlist layout test signoff check demo figures crossings model-records clean
 all: netlist layout cosim
 
 netlist: $(NETLISTS)
@@ -44,6 +44,12 @@ doc/figures/%.png: build/layout/%.gds scripts/layout_figure.py
 crossings: all
 	signoff run crossings/crossings.toml --only spec || true
 	python3 scripts/crossings_table.py build/signoff/crossings --run "make crossings on commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
+
+# outside CI: the column model's long records, from the committed typical parameters
+model-records: doc/model_records.rst
+
+doc/model_records.rst: model/params/tt.txt model/logpv_column.sv model/logpv_column_tb.sv scripts/model_records.py
+	python3 scripts/model_records.py --params model/params/tt.txt --out $@
 
 demo: all
 	signoff sim signoff/column.toml frame --corner tt

@@ -23,8 +23,9 @@ module logpv_column_model #(
     localparam real SETTLED = 1e-7;
 
     // parameters, one set a mode where the mode matters (index 1 fast, 0 slow)
-    localparam int COMMON = 9;
-    localparam int PER_MODE = 10;
+    localparam string COMMON_NAMES = "vcm supply diode_n diode_is0 diode_t0 diode_xti diode_eg pd_cap reset_ohm";
+    localparam string MODE_NAMES =
+        "follower_offset follower_gain follower_curve readout_offset readout_gain readout_curve kick phi1_length settle_tau slew_rate";
 
     real vcm, supply, diode_n, diode_is0, diode_t0, diode_xti, diode_eg, pd_cap, reset_ohm;
     real follower_offset [2], follower_gain [2], follower_curve [2];
@@ -69,14 +70,13 @@ module logpv_column_model #(
 
     // parameter file: name and value a line, # comments
     task automatic load(input string path);
-        int    handle, fields, count, number;
-        string line, name, extra, seen;
+        int    handle, fields, number, start;
+        string line, name, extra, seen, missing, list;
         real   value;
 
         handle = $fopen(path, "r");
         if (handle == 0)
             $fatal(1, "logpv_column_model: cannot open the parameter file %s", path);
-        count = 0;
         number = 0;
         seen = " ";
         while ($fgets(line, handle)) begin
@@ -98,11 +98,22 @@ module logpv_column_model #(
             if (seen.len() > 0 && is_listed(seen, name))
                 $fatal(1, "logpv_column_model: %s gives %s twice", path, name);
             seen = {seen, name, " "};
-            count++;
         end
         $fclose(handle);
-        if (count != COMMON + 2 * PER_MODE)
-            $fatal(1, "logpv_column_model: %s gives %0d of the %0d parameters", path, count, COMMON + 2 * PER_MODE);
+        missing = "";
+        for (int mode = 0; mode < 3; mode++) begin
+            list = mode == 2 ? COMMON_NAMES : MODE_NAMES;
+            start = 0;
+            for (int index = 0; index <= list.len(); index++)
+                if (index == list.len() || list[index] == " ") begin
+                    name = {mode == 2 ? "" : mode ? "fast_" : "slow_", list.substr(start, index - 1)};
+                    if (!is_listed(seen, name))
+                        missing = {missing, " ", name};
+                    start = index + 1;
+                end
+        end
+        if (missing != "")
+            $fatal(1, "logpv_column_model: %s lacks%s", path, missing);
     endtask
 
     function automatic bit is_listed(input string list, input string name);
@@ -151,13 +162,21 @@ module logpv_column_model #(
         return vcm + readout_offset[mode] - readout_gain[mode] * signal - readout_curve[mode] * signal * signal;
     endfunction
 
+    // a lift of pd above its open-circuit level after some time, drained by the diode; for a lift small
+    // against n V_T this is V_kick exp(-t (I + I_s) / (n V_T C_pd))
+    function automatic real kick_left(input real lift, input real current, input real temp, input real seconds);
+        real slope, rate;
+        slope = diode_n * thermal_voltage(temp);
+        rate = (positive(current) + saturation_current(temp)) / (slope * pd_cap);
+        return -slope * $ln(1.0 + ($exp(-lift / slope) - 1.0) * $exp(-rate * seconds));
+    endfunction
+
     // settled read of a row after a whole frame, at the nominal phase lengths of the mode
     function real law(input real current, input real temp, input logic fast);
-        real decay, signal_pd, dark_pd;
+        real signal_pd, dark_pd;
         int  mode;
         mode = fast ? 1 : 0;
-        decay = (positive(current) + saturation_current(temp)) / (diode_n * thermal_voltage(temp) * pd_cap);
-        signal_pd = open_circuit(current, temp) + kick[mode] * $exp(-phi1_length[mode] * decay);
+        signal_pd = open_circuit(current, temp) + kick_left(kick[mode], current, temp, phi1_length[mode]);
         dark_pd = positive(current) * reset_ohm;
         return readout(follower(signal_pd, mode) - follower(dark_pd, mode), mode);
     endfunction

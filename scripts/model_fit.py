@@ -94,16 +94,12 @@ def fit_follower(pd, col, pd_max):
         raise FitError("pd and col differ in length")
     inside = (pd >= 0) & (pd <= pd_max)
     (offset, gain, curve), residual = fit_polynomial(pd[inside], col[inside], 2)
-    if not 0.5 < gain < 1.2:
-        raise FitError(f"follower gain {gain:.4f} is no source follower's")
     return offset, gain, curve, residual
 
 
 def fit_readout(signals, outs):
     """out = level - gain s - curve s^2, for s the signal above the dark level on col."""
     (level, slope, bend), residual = fit_polynomial(signals, outs, 2)
-    if slope >= 0:
-        raise FitError("the output does not fall as the signal rises")
     return level, -slope, -bend, residual
 
 
@@ -121,9 +117,18 @@ def pd_capacitance(current, rise_v, rise_s):
 
 
 def kick_amplitude(kick_read_v, current, phi1_s, n, temp_c, is_corner, capacitance):
-    """Kick at selection that leaves kick_read_v at the end of phi1, decaying through the diode."""
-    tau = n * thermal_voltage(temp_c) * capacitance / (current + is_corner)
-    return kick_read_v * math.exp(phi1_s / tau)
+    """Lift of pd at selection that leaves kick_read_v at the end of phi1.
+
+    Above the open-circuit level the diode drains x = V - V_oc as
+    exp(-x / n V_T) = 1 + (exp(-x0 / n V_T) - 1) exp(-t / tau), tau = n V_T C / (I + I_s),
+    which is x0 exp(-t / tau) for a lift small against n V_T.
+    """
+    slope = n * thermal_voltage(temp_c)
+    tau = slope * capacitance / (current + is_corner)
+    inner = 1 + (math.exp(-kick_read_v / slope) - 1) * math.exp(phi1_s / tau)
+    if not inner > 0:
+        raise FitError(f"a kick of {kick_read_v * 1e3:.3f} mV after {phi1_s:g} s has no start within the diode law")
+    return -slope * math.log(inner)
 
 
 def fit_settling(times, volts, start, end):

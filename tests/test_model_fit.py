@@ -86,12 +86,17 @@ class Polynomials(unittest.TestCase):
         self.assertAlmostEqual(curve, -0.01, places=8)
         self.assertLess(residual, 1e-9)
 
-    def test_follower_that_does_not_follow(self):
+    def test_clamped_follower_keeps_its_figures(self):
+        # a clamped col is a circuit fault for the figures to show, not a failed fit
         pd = np.linspace(0, 0.7, 141)
+        _, gain, _, _ = model_fit.fit_follower(pd, np.minimum(0.55 + 0.96 * pd, 0.65), 0.6)
+        self.assertLess(gain, 0.5)
+
+    def test_follower_outside_its_range(self):
         with self.assertRaises(model_fit.FitError):
-            model_fit.fit_follower(pd, 0.64 + 0.48 * pd, 0.6)
+            model_fit.fit_follower(np.linspace(0.7, 1.0, 20), np.linspace(1.3, 1.6, 20), 0.6)
         with self.assertRaises(model_fit.FitError):
-            model_fit.fit_follower(pd, 0.64 - 0.96 * pd, 0.6)
+            model_fit.fit_follower(np.linspace(0, 0.6, 20), np.linspace(0.6, 1.2, 19), 0.6)
 
     def test_readout(self):
         signals = np.linspace(0, 0.58, 8)
@@ -102,10 +107,10 @@ class Polynomials(unittest.TestCase):
         self.assertAlmostEqual(curve, 0.004, places=8)
         self.assertLess(residual, 1e-9)
 
-    def test_rising_readout_fails(self):
+    def test_rising_readout_has_a_negative_gain(self):
         signals = np.linspace(0, 0.58, 8)
-        with self.assertRaises(model_fit.FitError):
-            model_fit.fit_readout(signals, 0.3 + 1.119 * signals)
+        _, gain, _, _ = model_fit.fit_readout(signals, 0.3 + 1.119 * signals)
+        self.assertAlmostEqual(gain, -1.119, places=9)
 
     def test_too_few_points(self):
         with self.assertRaises(model_fit.FitError):
@@ -131,14 +136,25 @@ class PixelFigures(unittest.TestCase):
             model_fit.pd_capacitance(1e-8, 0.05, 0)
 
     def test_kick_decays_through_the_diode(self):
-        # 10 pA on 80 fF at n kT/q: a time constant near 206 us, so 15 us leaves 93% of the kick
+        # 10 pA on 80 fF at n kT/q: a time constant near 207 us, so 15 us leaves 93% of a small kick
         vt = model_fit.thermal_voltage(27)
         tau = vt * 80e-15 / 1e-11
-        amplitude = model_fit.kick_amplitude(2e-3, 1e-11, 15e-6, 1.0, 27, 0.0, 80e-15)
-        self.assertAlmostEqual(amplitude, 2e-3 * math.exp(15e-6 / tau), places=12)
-        self.assertAlmostEqual(tau * 1e6, 206.8, places=0)
-        brighter = model_fit.kick_amplitude(2e-3, 1e-9, 1.5e-6, 1.0, 27, 0.0, 80e-15)
-        self.assertAlmostEqual(brighter, 2e-3 * math.exp(1.5e-6 / (tau / 100)), places=12)
+        self.assertAlmostEqual(tau * 1e6, 206.9, places=0)
+        amplitude = model_fit.kick_amplitude(2e-5, 1e-11, 15e-6, 1.0, 27, 0.0, 80e-15)
+        self.assertAlmostEqual(amplitude / (2e-5 * math.exp(15e-6 / tau)), 1.0, places=3)
+        brighter = model_fit.kick_amplitude(2e-5, 1e-9, 1.5e-6, 1.0, 27, 0.0, 80e-15)
+        self.assertAlmostEqual(brighter / (2e-5 * math.exp(1.5e-6 / (tau / 100))), 1.0, places=3)
+
+    def test_large_kick_drains_faster_than_its_linear_decay(self):
+        vt = model_fit.thermal_voltage(27)
+        amplitude = model_fit.kick_amplitude(5e-3, 1e-9, 1.5e-6, 1.0, 27, 0.0, 80e-15)
+        linear = 5e-3 * math.exp(1.5e-6 / (vt * 80e-15 / 1e-9))
+        self.assertGreater(amplitude, linear)
+        self.assertLess(amplitude, 1.5 * linear)
+
+    def test_kick_beyond_the_diode_law(self):
+        with self.assertRaises(model_fit.FitError):
+            model_fit.kick_amplitude(0.05, 1e-8, 1.5e-6, 1.0, 27, 0.0, 80e-15)
 
 
 class Settling(unittest.TestCase):
