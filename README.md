@@ -64,6 +64,10 @@ C_sig and C_dark are nine MIM units of 7.3 x 7.3 um each, in six interleaved col
 
 `make crossings` runs the short benches (transfer, settle, stability, frame and idle) once at the crossings of the ranges, outside CI: ss and ff at 1.62 V and 1.98 V, each at 0 C and 70 C, sf and fs at 1.62 V at both temperatures, and ss and ff with their passives reversed, all with the drawn cells extracted. The last run (commit d24a78c) met every row of those benches, the project's own rows included, at all fourteen crossings (doc/crossings.rst). The run before it missed two of the project's own rows: selection_kick gave 6.58 mV at sf, 1.62 V, 70 C in fast mode, and valid_hold -4.33 mV at ss, 1.62 V, 0 C with low capacitors in slow mode. Both were mended at their cause (doc/notes/selection-kick-crossing.rst and doc/notes/crowbar-injection.rst).
 
+## Model
+
+model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog model of the column, written for the sequencer's bench in Icarus. It reads out = vcm - G g (V_oc + V_kick - I R_reset) + V_os, with the diode's open-circuit voltage over temperature, a selection kick that the diode drains within phi1, the reset switch's drop, and a follower and readout gain with a second-order term each. It follows each row's pd from its last reset, samples col at the phase edges, and settles out in evaluation with the slew rate and time constant of the mode. The model bench (scripts/model_bench.py, row model_match) fits every parameter at each corner from block simulations of the drawn and schematic cells (benches/model_pixel.sp, model_kick.sp, model_readout.sp), runs the model at the seven transfer points in both modes, and compares it with the transistor transfer of the same corner. model/params/tt.txt holds the typical parameters, and `make model-records` writes doc/model_records.rst from them.
+
 ## Ports of logpv_column
 
 | port | direction | function |
