@@ -104,9 +104,9 @@ The plan for the drawn core was reviewed the same way, against the first circuit
    * - D3
      - A constant selection kick in the model puts it about 6.4 mV off at 10 nA, because the kick decays through the diode in 0.17 us at 10 nA and stays at 10 pA.
      - serious
-     - The kick decays with I over C_pd in the model, and a reset-drop term is added, both fitted from a short pixel transient at each corner.
+     - The kick decays with I over C_pd in the model, and a reset-drop term is added. The model bench takes the kick and C_pd from a one-frame pixel transient at each corner, and the reset drop from an operating point at 10 nA.
      - model_match
-     - open: the model is not written yet (listed in signoff/pending)
+     - fixed, model_match 1.33 mV at tt, 2.06 mV at ss_cold and 0.87 mV at ff_hot (signoff sim of the model bench at each corner on commit 810b5de, drawn cells extracted, not yet in a CI run)
    * - D4
      - Once logpv_sample_hold is simulated from its layout, a patch of its schematic alone leaves the simulated netlist unchanged, so the sign fault would fail only LVS.
      - serious

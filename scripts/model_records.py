@@ -70,7 +70,9 @@ def table(header, rows):
 
 def records(params, build):
     source = params.read_text().splitlines()[0].lstrip("# ").strip()
-    model_fit.read_params(params)
+    values = model_fit.read_params(params)
+    low_tau_ms = values["diode_n"] * model_fit.thermal_voltage(27) * values["pd_cap"] / 1e-12 * 1e3
+    high_drop_mv = 1e-6 * values["reset_ohm"] * 1e3
     bench = compile_model(build)
 
     column_rows, failures = [], 0
@@ -141,7 +143,17 @@ def records(params, build):
         "",
     ]
     lines += table(["mode", "temperature (C)", "range (A)", "slope (mV/decade)", "deviation (mV)", "status"], decade_rows)
-    lines += ["", f"Statuses other than met: {failures}.", ""]
+    lines += [
+        "",
+        f"Statuses other than met: {failures}.",
+        "",
+        "Two effects of the circuit bound the range in the model. At low light the diode's time constant",
+        f"n V_T C_pd / I is {low_tau_ms:.1f} ms at 1 pA and 27 C, a large part of the 5 ms frame, so pd is still",
+        "rising from its reset when the row is read, and more so where I_s is smaller (colder). At high light",
+        f"the reset switch's drop I R_reset, {high_drop_mv:.0f} mV at 1 uA, lifts the dark read with the current",
+        "and turns the output back up.",
+        "",
+    ]
     return "\n".join(lines)
 
 
