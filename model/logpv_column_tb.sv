@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// rows lit from a list of currents and read as benches/transfer.sp reads them: a park slot and one
-// slot a row in each frame, phases from the row timing of the sequencer, reads on the second frame
+// rows read as benches/transfer.sp reads them, on the frame after their reset
 module logpv_column_tb;
 
     localparam realtime CLOCK = 100.0;

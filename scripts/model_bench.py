@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""The model bench: block simulations at one corner, the fit, the model in Icarus against the transistor transfer.
-
-Runs from the project's root under signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_VCM and SIGNOFF_IREF.
-"""
+"""Model bench of the column: the model fitted at one corner, against the transistor transfer of that corner."""
 
 import csv
 import os
