@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["model/logpv_column.sv", "model/logpv_column_tb.sv"]
 SLOPE_MIN, SLOPE_MAX, DEVIATION_MAX = 45.0, 85.0, 12.0
 TEMPS = [0, 27, 50, 70]
+WIDE_TEMPS = [0, 27, 70]
 MODES = {"fast": 1, "slow": 0}
 COLUMN_CURRENTS = [1e-11 * 1000 ** (index / 63) for index in range(64)]
 WIDE_CURRENTS = [1e-12 * 10 ** (index / 4) for index in range(25)]
@@ -51,6 +52,11 @@ def run(bench, build, params, currents, mode, temp):
     return outs
 
 
+def spoken(temps):
+    names = [f"{temp} C" for temp in temps]
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def verdict(slope, deviation):
     misses = []
     if not SLOPE_MIN <= slope <= SLOPE_MAX:
@@ -84,13 +90,13 @@ def records(params, build):
             failures += status != "met"
             column_rows.append([f"{temp}", mode, f"{slope:.2f}", f"{deviation:.2f}", f"{outs[0]:.4f}", f"{outs[-1]:.4f}", status])
 
-    wide = {(mode, temp): run(bench, build, params, WIDE_CURRENTS, mode, temp) for mode in MODES for temp in (0, 27, 70)}
+    wide = {(mode, temp): run(bench, build, params, WIDE_CURRENTS, mode, temp) for mode in MODES for temp in WIDE_TEMPS}
     wide_rows = []
     for index, current in enumerate(WIDE_CURRENTS):
-        wide_rows.append([f"{current:.3g}"] + [f"{wide[mode, temp][index]:.4f}" for mode in MODES for temp in (0, 27, 70)])
+        wide_rows.append([f"{current:.3g}"] + [f"{wide[mode, temp][index]:.4f}" for mode in MODES for temp in WIDE_TEMPS])
     decade_rows = []
     for mode in MODES:
-        for temp in (0, 27, 70):
+        for temp in WIDE_TEMPS:
             outs = wide[mode, temp]
             for start in range(0, len(WIDE_CURRENTS) - 4, 4):
                 window = slice(start, start + 5)
@@ -133,10 +139,10 @@ def records(params, build):
         "Output from 1 pA to 1 uA",
         "------------------------",
         "",
-        "Twenty-five rows, four to a decade, are read in each mode at 0 C, 27 C and 70 C. Out is in volts.",
+        f"Twenty-five rows, four to a decade, are read in each mode at {spoken(WIDE_TEMPS)}. Out is in volts.",
         "",
     ]
-    lines += table(["current (A)"] + [f"{mode} {temp} C" for mode in MODES for temp in (0, 27, 70)], wide_rows)
+    lines += table(["current (A)"] + [f"{mode} {temp} C" for mode in MODES for temp in WIDE_TEMPS], wide_rows)
     lines += [
         "",
         "Slope and deviation are fitted over each decade and over the whole range.",
