@@ -95,5 +95,27 @@ class ColumnModel(unittest.TestCase):
         self.assertIn("slow_kick", self.run_model(missing_name).stdout)
 
 
+class Phases(unittest.TestCase):
+    def test_phase_lengths_and_overlap(self):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = Path(folder) / "phases.vvp"
+            sources = [ROOT / "model/logpv_column.sv", ROOT / "tests/model/logpv_column_model_phases_tb.sv"]
+            result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(bench)] + [str(path) for path in sources],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            result = subprocess.run(["vvp", "-n", str(bench), f"+logpv_params={ROOT / 'model/params/tt.txt'}"],
+                                    capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        gaps = {name: measure.read_figure(result.stdout, f"{name}_mv")
+                for name in ["nominal_10n", "nominal_10p", "early_read", "cut_phi3", "overlap", "short_phi1"]}
+        self.assertLess(abs(gaps["nominal_10n"]), 2)
+        self.assertLess(abs(gaps["nominal_10p"]), 2)
+        # 4 us after its reset a 10 pA pd has barely left the dark level, and the overlap overwrites the signal
+        self.assertGreater(gaps["early_read"], 100)
+        self.assertGreater(gaps["overlap"], 100)
+        self.assertGreater(gaps["cut_phi3"], 2)
+        self.assertLess(gaps["short_phi1"], -0.5)
+
+
 if __name__ == "__main__":
     unittest.main()
