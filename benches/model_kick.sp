@@ -29,7 +29,7 @@ cout out vss 2p
 .csparam phi1_end={tstart + trow + cyc_phi1 * tclk}
 .csparam tphi1={cyc_phi1 * tclk}
 .csparam release={tstart + 2 * trow + delay_phi3}
-.tran 10n {tstart + 2 * trow + delay_phi3 + 1.2u} 0 100n
+.tran 100n {tstart + 2 * trow + delay_phi3 + 1.2u} 0 2u
 
 .control
 set num_threads=1

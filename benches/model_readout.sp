@@ -44,7 +44,8 @@ cout out vss 2p
 .csparam step={pd_step}
 .csparam phi3_start={tstart + 7 * trow + delay_phi3}
 .csparam phi3_end={tstart + 7 * trow + delay_phi3 + cyc_phi3 * tclk}
-.tran 10n {tstart + 8 * trow} 0 {trow / 100}
+* the transfer bench's steps: the fast dark read's last settling moves by up to 1 mV with the maximum step
+.tran 100n {tstart + 8 * trow} 0 2u
 
 .control
 set num_threads=1
