@@ -24,6 +24,7 @@ PD_SLOTS = 7
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2"]
 MODEL_SOURCES = ["model/logpv_column.sv", "model/logpv_column_tb.sv"]
 NGSPICE_TIMEOUT = 900
+ANALYSIS_TIMES = []
 
 
 class BenchError(Exception):
@@ -95,6 +96,7 @@ def ngspice(folder, deck_text):
     for line in text.splitlines():
         if re.match(r"(?i)^\s*error\b", line) or "simulation(s) aborted" in line or "Timestep too small" in line:
             raise BenchError(f"{folder}: {line.strip()}")
+    ANALYSIS_TIMES.extend(float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", text))
     return text
 
 
@@ -296,6 +298,7 @@ def main():
         mode_error = max(abs(model[mode, index] - transistor[mode, index]) for index in range(len(TRANSFER_CURRENTS)))
         print(f"error_{mode}_mv = {mode_error * 1e3:.4f}")
         print(f"law_gap_{mode}_mv = {gaps[mode]:.4f}")
+    print(f"analysis_s = {sum(ANALYSIS_TIMES):.1f}")
     print(f"worst: {worst[0]} mode at {TRANSFER_CURRENTS[worst[1]]:.3g} A")
     print(f"error_mv = {error * 1e3:.4f}")
 
