@@ -106,7 +106,7 @@ The plan for the drawn core was reviewed the same way, against the first circuit
      - serious
      - The kick decays with I over C_pd in the model, and a reset-drop term is added. The model bench takes the kick and C_pd from a one-frame pixel transient at each corner, and the reset drop from an operating point at 10 nA.
      - model_match
-     - fixed, model_match 1.33 mV at tt, 2.06 mV at ss_cold and 0.87 mV at ff_hot (signoff sim of the model bench at each corner on commit 810b5de, drawn cells extracted, not yet in a CI run)
+     - fixed, model_match 0.67 mV at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot (signoff sim of the model bench at each corner on commit 0d57300, drawn cells extracted, not yet in a CI run)
    * - D4
      - Once logpv_sample_hold is simulated from its layout, a patch of its schematic alone leaves the simulated netlist unchanged, so the sign fault would fail only LVS.
      - serious
