@@ -9,12 +9,20 @@ from pathlib import Path
 
 
 def run_times(folder):
-    """{bench: [(point, seconds)]} from the ngspice logs of the run folder."""
-    found = {}
-    for log in sorted(Path(folder).glob("*/*/run.log")):
+    """{bench: [(point, seconds)]} from the ngspice logs of the run folder.
+
+    A command bench keeps each of its own decks in a folder under its point, and they add up to the point.
+    """
+    points = {}
+    for log in sorted(Path(folder).glob("*/*/run.log")) + sorted(Path(folder).glob("*/*/*/run.log")):
         times = [float(value) for value in re.findall(r"Total analysis time \(seconds\) = (\S+)", log.read_text(errors="replace"))]
         if times:
-            found.setdefault(log.parent.parent.name, []).append((log.parent.name, sum(times)))
+            point = log.parent if log.parent.parent.parent == Path(folder) else log.parent.parent
+            key = (point.parent.name, point.name)
+            points[key] = points.get(key, 0.0) + sum(times)
+    found = {}
+    for (bench, point), seconds in points.items():
+        found.setdefault(bench, []).append((point, seconds))
     return found
 
 

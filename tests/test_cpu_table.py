@@ -25,6 +25,15 @@ class CpuTable(unittest.TestCase):
                 "Total analysis time (seconds) = 2\nTotal analysis time (seconds) = 3\n")
             self.assertEqual(cpu_table.run_times(folder)["settle"], [("tt", 5.0)])
 
+    def test_command_bench_decks_add_up_to_their_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for deck, seconds in (("pixel", 6.0), ("transfer_fast", 70.0)):
+                Path(folder, "model", "tt", deck).mkdir(parents=True)
+                Path(folder, "model", "tt", deck, "run.log").write_text(f"Total analysis time (seconds) = {seconds}\n")
+            Path(folder, "model", "ss_cold", "pixel").mkdir(parents=True)
+            Path(folder, "model", "ss_cold", "pixel", "run.log").write_text("Total analysis time (seconds) = 7\n")
+            self.assertEqual(sorted(cpu_table.run_times(folder)["model"]), [("ss_cold", 7.0), ("tt", 76.0)])
+
     def test_log_without_time_is_left_out(self):
         with tempfile.TemporaryDirectory() as folder:
             Path(folder, "frame", "tt").mkdir(parents=True)
