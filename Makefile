@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 -include logic.mk
 
-.PHONY: all netlist layout test signoff check demo figures crossings noise datasheet clean
+.PHONY: all netlist layout test signoff check demo figures crossings noise datasheet model-records clean
 all: netlist layout cosim
 
 netlist: $(NETLISTS)
@@ -58,6 +58,12 @@ RUN_NAME ?= run $(shell git rev-parse --short HEAD)
 datasheet:
 	python3 scripts/datasheet_figures.py $(RUN) --run "$(RUN_NAME)" --table build/datasheet_electrical.rst
 	cp build/datasheet_electrical.rst doc/datasheet_electrical.rst
+
+# outside CI: the column model's long records, from the committed typical parameters
+model-records: doc/model_records.rst
+
+doc/model_records.rst: model/params/tt.txt model/logpv_column.sv model/logpv_column_tb.sv scripts/model_records.py
+	python3 scripts/model_records.py --params model/params/tt.txt --out $@
 
 demo: all
 	signoff sim signoff/column.toml frame --corner tt
