@@ -6,10 +6,12 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+FLOW_GDS := build/flow/results/sky130hd/logpv_sequencer/base/6_final.gds
+FLOW_SOURCES := rtl/logpv_sequencer.sv $(wildcard flow/*) scripts/flow_report.py
 
 -include logic.mk
 
-.PHONY: all netlist layout test signoff check demo figures crossings clean
+.PHONY: all netlist layout flow test signoff check demo figures crossings clean
 all: netlist layout cosim
 
 netlist: $(NETLISTS)
@@ -35,11 +37,21 @@ signoff: all
 
 check: test signoff
 
+# the sequencer through the kit's OpenROAD flow, with its violations and slack
+flow:
+	flow/run.sh
+
+$(FLOW_GDS): $(FLOW_SOURCES)
+	flow/run.sh
+
 # outside CI: layout pictures for the docs, and the crossings of the corners
-figures: $(DRAWN:%=doc/figures/%.png)
+figures: $(DRAWN:%=doc/figures/%.png) doc/figures/logpv_sequencer.png
 
 doc/figures/%.png: build/layout/%.gds scripts/layout_figure.py
 	$(PYTHON_EXE) scripts/layout_figure.py $< $@
+
+doc/figures/logpv_sequencer.png: $(FLOW_GDS) scripts/layout_figure.py
+	$(PYTHON_EXE) scripts/layout_figure.py --width 800 $< $@
 
 crossings: all
 	signoff run crossings/crossings.toml --only spec || true

@@ -1,8 +1,11 @@
 LOGIC_RTL := rtl/logpv_sequencer.sv
 LOGIC_COSIM_RTL := $(LOGIC_RTL) rtl/logpv_sequencer_cosim.sv
 LOGIC_IVERILOG := iverilog -g2012 -Wall
-LOGIC_TB := tests/logic/logpv_sequencer_tb.sv
+LOGIC_CHECKER := tests/logic/logpv_sequencer_checker.sv
+LOGIC_TB := $(LOGIC_CHECKER) tests/logic/logpv_sequencer_tb.sv
 LOGIC_RESET_TB := tests/logic/logpv_sequencer_reset_tb.sv
+LOGIC_MODEL := model/logpv_column.sv
+LOGIC_COLUMN_TB := $(LOGIC_CHECKER) tests/logic/logpv_column_tb.sv
 LOGIC_COSIM := build/cosim/logpv_drive_frame.so build/cosim/logpv_drive_column.so
 
 # bench variants: rows, frame cycles, settle cycles, frames
@@ -12,12 +15,19 @@ LOGIC_VARIANT_no_settle := 1 300 0 2
 LOGIC_VARIANT_default := 64 50000 200 1
 LOGIC_VARIANTS := short overrun no_settle default
 
+# rows, frame cycles, settle cycles, frames a speed
+LOGIC_COLUMN := 64 50000 200 1
+
+# what signoff's logic bench runs: the bench around the model, the short variants and the reset test
+LOGIC_SIGNOFF := build/logic/column.vvp $(patsubst %,build/logic/bench_%.vvp,short overrun no_settle) build/logic/reset.vvp
+
 logic_params = -P logpv_sequencer_tb.ROWS=$(word 1,$(1)) -P logpv_sequencer_tb.FRAME_CYCLES=$(word 2,$(1)) \
 	-P logpv_sequencer_tb.SETTLE_CYCLES=$(word 3,$(1)) -P logpv_sequencer_tb.FRAMES=$(word 4,$(1))
+column_params = $(subst logpv_sequencer_tb.,logpv_column_tb.,$(call logic_params,$(1)))
 
-.PHONY: logic-test logic-lint logic-bench logic-reset cosim
+.PHONY: logic-test logic-lint logic-bench logic-column logic-reset logic-build logic-signoff cosim
 
-logic-test: logic-lint logic-bench logic-reset
+logic-test: logic-lint logic-bench logic-column logic-reset
 
 logic-lint: $(LOGIC_COSIM_RTL)
 	yosys -q -p 'read_slang $(LOGIC_RTL); hierarchy -check -top logpv_sequencer; proc; check -assert'
@@ -25,12 +35,27 @@ logic-lint: $(LOGIC_COSIM_RTL)
 logic-bench: $(LOGIC_VARIANTS:%=build/logic/bench_%.vvp)
 	@for variant in $^; do echo "$$variant"; vvp -n $$variant || exit 1; done
 
+logic-column: build/logic/column.vvp
+	vvp -n $< | tee build/logic/column.log
+	@grep -qx 'failures = 0' build/logic/column.log
+
 logic-reset: build/logic/reset.vvp
 	vvp -n $<
+
+logic-build: $(LOGIC_SIGNOFF)
+
+# every simulation writes its own log, and a log without its result line fails the bench
+logic-signoff: $(LOGIC_SIGNOFF)
+	@for sim in $^; do vvp -n $$sim > $${sim%.vvp}.log 2>&1 || true; done
+	@python3 scripts/logic_results.py --expect failures --expect reset_unknowns $(^:%.vvp=%.log)
 
 build/logic/bench_%.vvp: $(LOGIC_RTL) $(LOGIC_TB)
 	@mkdir -p $(@D)
 	$(LOGIC_IVERILOG) $(call logic_params,$(LOGIC_VARIANT_$*)) -o $@ $^
+
+build/logic/column.vvp: $(LOGIC_RTL) $(LOGIC_MODEL) $(LOGIC_COLUMN_TB)
+	@mkdir -p $(@D)
+	$(LOGIC_IVERILOG) $(call column_params,$(LOGIC_COLUMN)) -o $@ $^
 
 build/logic/reset.vvp: $(LOGIC_RTL) $(LOGIC_RESET_TB)
 	@mkdir -p $(@D)
