@@ -17,8 +17,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(FLOW_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(FLOW_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# a sparse core routes clean in fewer router passes, which matters more here than area
+export CORE_UTILIZATION = 25
+export PLACE_DENSITY = 0.45
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
