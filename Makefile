@@ -11,7 +11,7 @@ FLOW_SOURCES := rtl/logpv_sequencer.sv $(wildcard flow/*) scripts/flow_report.py
 
 -include logic.mk
 
-.PHONY: all netlist layout flow test signoff check demo figures crossings clean
+.PHONY: all netlist layout flow test signoff check demo figures crossings model-records clean
 all: netlist layout cosim
 
 netlist: $(NETLISTS)
@@ -56,6 +56,12 @@ doc/figures/logpv_sequencer.png: $(FLOW_GDS) scripts/layout_figure.py
 crossings: all
 	signoff run crossings/crossings.toml --only spec || true
 	python3 scripts/crossings_table.py build/signoff/crossings --run "make crossings on commit $$(git rev-parse --short HEAD)" > doc/crossings.rst
+
+# outside CI: the column model's long records, from the committed typical parameters
+model-records: doc/model_records.rst
+
+doc/model_records.rst: model/params/tt.txt model/logpv_column.sv model/logpv_column_tb.sv scripts/model_records.py
+	python3 scripts/model_records.py --params model/params/tt.txt --out $@
 
 demo: all
 	signoff sim signoff/column.toml frame --corner tt
