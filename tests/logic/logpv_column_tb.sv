@@ -52,14 +52,22 @@ module logpv_column_tb;
         for (int k = 0; k < 64; k++)
             iph[k] = 1e-11 * 10.0 ** (3.0 * (k < ROWS ? k : 0) / (ROWS > 1 ? ROWS - 1 : 1));
 
-    // each read against the model's law, when valid rises and on its last cycle
+    // Each read is held to the model's law when valid rises and on its last cycle. The law holds
+    // for a row reset a whole frame before its signal read, so the first frame after the
+    // sequencer's own reset is read but not held to it.
     int   reads = 0;
     int   reads_slow = 0;
+    int   reads_held = 0;
     real  worst_error = 0.0;
+    bit   reset_before [64];
+    bit   signal_settled;
+    bit   read_settled;
     int   read_row;
     logic read_fast;
     real  read_last;
     logic prev_valid = 1'b0;
+    logic prev_phi1 = 1'b0;
+    logic [63:0] prev_rst_row = '0;
 
     task automatic check_read(input string when, input real value);
         real expected;
@@ -74,17 +82,38 @@ module logpv_column_tb;
     endtask
 
     always @(negedge clk) begin
-        if (valid && !prev_valid) begin
-            read_row = row;
-            read_fast = fast_q;
-            reads++;
-            reads_slow += !fast_q;
-            check_read("as valid rises", out);
+        if (!rst_n) begin
+            for (int k = 0; k < 64; k++)
+                reset_before[k] = 1'b0;
+        end else begin
+            if (phi1 && !prev_phi1) begin
+                signal_settled = 1'b0;
+                for (int k = 0; k < 64; k++)
+                    if (sel[k])
+                        signal_settled = reset_before[k];
+            end
+            if (rst_row != prev_rst_row)
+                for (int k = 0; k < 64; k++)
+                    if (prev_rst_row[k] && !rst_row[k])
+                        reset_before[k] = 1'b1;
+
+            if (valid && !prev_valid) begin
+                read_row = row;
+                read_fast = fast_q;
+                read_settled = signal_settled;
+                reads++;
+                reads_slow += !fast_q;
+                reads_held += read_settled;
+                if (read_settled)
+                    check_read("as valid rises", out);
+            end
+            if (!valid && prev_valid && read_settled)
+                check_read("at the end of valid", read_last);
         end
-        if (!valid && prev_valid)
-            check_read("at the end of valid", read_last);
         read_last = out;
         prev_valid = valid;
+        prev_phi1 = phi1;
+        prev_rst_row = rst_row;
     end
 
     initial begin
@@ -100,10 +129,12 @@ module logpv_column_tb;
         @(posedge valid);
         repeat (2) @(posedge clk);
 
-        if (reads != (2 * FRAMES + 1) * ROWS || reads_slow != FRAMES * ROWS)
-            monitor.fail($sformatf("%0d reads, %0d of them slow, expected %0d and %0d",
-                                   reads, reads_slow, (2 * FRAMES + 1) * ROWS, FRAMES * ROWS));
+        if (reads != (2 * FRAMES + 1) * ROWS || reads_slow != FRAMES * ROWS || reads_held != 2 * FRAMES * ROWS)
+            monitor.fail($sformatf("%0d reads, %0d of them slow and %0d held to the law, expected %0d, %0d and %0d",
+                                   reads, reads_slow, reads_held, (2 * FRAMES + 1) * ROWS, FRAMES * ROWS,
+                                   2 * FRAMES * ROWS));
         $display("reads = %0d", reads);
+        $display("reads_held = %0d", reads_held);
         $display("worst_read_error_mv = %.3f", worst_error * 1e3);
         $display("failures = %0d", monitor.failures);
         $finish;
