@@ -92,6 +92,12 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 | gap | 1 | 5 |
 | row | 39 (3.9 us) | 380 (38 us) |
 
+## Sequencer and flow
+
+The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window and the speed change. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame are checked for order and timing only. signoff's logic bench (`make -s logic-signoff`) runs this bench, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset.
+
+`make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). In `signoff sim signoff/column.toml flow` on commit 15faec9 the block routed with no violation, a worst setup slack of 9.005 ns (slow) and a worst hold slack of 0.150 ns (fast), in 5.9 minutes of wall time on two threads. The core is 25% full, because the router then needs fewer passes. doc/figures/logpv_sequencer.png shows the routed block (`make figures`).
+
 ## Files
 
 | folder | contents |
@@ -100,6 +106,7 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 | layout | Magic scripts of the drawn cells: logpv_sample_hold, logpv_fpn, logpv_ota |
 | spice | logpv_readout and logpv_column, the bench photodiode, and the co-simulation harness of the sequencer |
 | rtl | logpv_sequencer and its co-simulation wrapper |
+| flow | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | benches | ngspice testbenches, one a row group |
 | scripts | log fit, output steps and settling time of the benches, the column netlist writer, the CPU and crossings tables and the layout pictures |
 | tests | unit tests of the scripts, the Icarus tests of the sequencer, test inputs and the planted faults |
@@ -109,12 +116,13 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 
 ## Building and checking
 
-The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A PDK under $PDK_ROOT. The layout pictures need a Python with KLayout's module, named by $PYTHON_EXE.
+The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 and the sky130A PDK under $PDK_ROOT. The layout pictures need a Python with KLayout's module, named by $PYTHON_EXE.
 
 ```
 make demo       # reads a frame at typical and prints the outputs
 make check      # what CI runs: netlists, layouts, co-simulation libraries, tests, then signoff run on every configuration
-make figures    # layout pictures in doc/figures, from build/layout
+make flow       # the sequencer through the OpenROAD flow, with its violations and slack
+make figures    # layout pictures in doc/figures, from build/layout and build/flow
 make crossings  # every short bench at the crossings of the corners, into doc/crossings.rst (outside CI)
 ```
 
