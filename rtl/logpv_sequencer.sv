@@ -214,10 +214,11 @@ module logpv_sequencer #(
             phi2    <= dark_read;
             phi3    <= evaluate_high;
 
+            // valid also falls as the speed changes, because out moves with the bias while phi3 is high
             if (step == EVALUATE && count == valid_delay - 1'b1) begin
                 valid <= 1'b1;
                 row   <= row_index;
-            end else if (dark_read) begin
+            end else if (dark_read || (step == IDLE && frame_due && speed_change)) begin
                 valid <= 1'b0;
             end
         end

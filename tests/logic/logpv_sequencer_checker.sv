@@ -245,8 +245,10 @@ module logpv_sequencer_checker #(
             end
             if (cycle == valid_due && !valid)
                 fail("valid missing after evaluation");
-            if (!valid && prev_valid && !(phi2 && !prev_phi2))
-                fail("valid fell outside a phi2 rise");
+            if (!valid && prev_valid && !(phi2 && !prev_phi2) && fast_q == prev_fast_q)
+                fail("valid fell outside a phi2 rise or a speed change");
+            if (valid && fast_q != prev_fast_q)
+                fail("valid high across a speed change");
             if (valid && prev_valid && row != prev_row)
                 fail("row changed inside the valid window");
 

@@ -76,7 +76,7 @@ C_sig and C_dark are nine MIM units of 7.3 x 7.3 um each, in six interleaved col
 | phi1, phi2, phi3 | in | signal read, dark read with auto-zero, evaluation; never two high together |
 | sel0 to sel63, rst0 to rst63 | in | row select and pixel reset, 1.8 V logic |
 | pd0 to pd63 | analog | photodiode anodes (the diode cathode is on vss) |
-| out | out | compensated output, valid from the end of evaluation until the next phi2 |
+| out | out | compensated output, valid from the end of evaluation until the next phi2 or a change of speed |
 
 ## Row timing
 
