@@ -1,4 +1,4 @@
-# one corner a session, as the flow's two-corner session mixes corners on some paths
+# each corner is timed in a session of its own, with only its Liberty loaded
 set results $::env(LOGPV_RESULTS)
 set corner $::env(LOGPV_CORNER)
 
