@@ -20,6 +20,9 @@ export FAST_LIB_FILES = $(FLOW_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # a sparse core routes clean in fewer router passes, which matters more here than area
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.45
+
+# the last met4 strap sits at the core edge, and pins within a micron of it broke met3 spacing
+export CORE_MARGIN = 4
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
