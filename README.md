@@ -98,9 +98,9 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 
 ## Sequencer and flow
 
-The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window and the speed change. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame are checked for order and timing only. signoff's logic bench (`make -s logic-signoff`) runs this bench, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset.
+The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window and the speed change. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame are checked for order and timing only. signoff's logic bench (`make -s logic-signoff`) runs this bench, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset. In `signoff sim signoff/column.toml logic` on commit 0d2ca5d, with the model's typical parameters, every check passed, the reads lay within 0.004 mV of the law, no output was unknown after reset, and the bench took 16 s. The planted fault fault_phase_overlap, with phi3 rising on the last cycle of the dark read, gave 2811 failures there.
 
-`make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). In `signoff sim signoff/column.toml flow` on commit 15faec9 the block routed with no violation, a worst setup slack of 9.005 ns (slow) and a worst hold slack of 0.150 ns (fast), in 5.9 minutes of wall time on two threads. The core is 25% full, because the router then needs fewer passes. doc/figures/logpv_sequencer.png shows the routed block (`make figures`).
+`make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). In `signoff sim signoff/column.toml flow` on commit 61c5fca the block routed with no violation, a worst setup slack of 9.872 ns (slow) and a worst hold slack of 0.104 ns (fast), in 6.5 minutes of wall time on two threads. The core is 25% full, because the router then needs fewer passes, and has a 4 um margin that keeps the pins clear of the power grid (doc/notes/flow-pin-strap-spacing.rst). doc/figures/logpv_sequencer.png shows the routed block (`make figures`).
 
 ## Files
 
