@@ -125,3 +125,31 @@ The plan for the drawn core was reviewed the same way, against the first circuit
      - Each configuration of kind analog lists all three drawn cells with their layouts, and column.toml gives them their layout keys.
      - the note lines of every run, which name no drawn cell among the schematics
      - fixed
+
+Model and sequencer
+-------------------
+
+Two cases came up while the model, the sequencer's bench around it and the planted faults were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - M1
+     - The sequencer changes fast_q at a frame boundary while phi3 still holds the last row of the previous frame, and valid stayed high until the next park. The bias then settles in the new mode against an offset stored in the old one, and the model moved that row's output by -3.6 mV inside its valid window.
+     - minor
+     - valid also falls on the clock at which fast_q changes (doc/notes/valid-speed-change.rst).
+     - logic_bench (the checker fails a valid window that spans a change of speed)
+     - fixed in the RTL, logic_bench met; the move was seen in the model only and was not simulated on the transistors
+   * - M2
+     - With the follower's n-well on vss, the faulty readout at ss_cold gives the model bench an evaluation step with no exponential tail, so the bench stops there with an error and model_match, which fails at tt and ff_hot, cannot count as the row that catches the fault.
+     - minor
+     - fault_follower_well is judged by log_slope, which the same fault fails with a figure. The model's fitted figures still move under it, as recorded in the README.
+     - fault_follower_well, caught by log_slope
+     - accepted, since the model bench fits a working circuit only
