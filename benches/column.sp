@@ -48,6 +48,9 @@ cout out vss 2p
 
 * the 64th read ends about 272 us after start, after the 20 us bias wait of the first fast frame
 .csparam half={vdd / 2}
+
+* the sparse solver takes a third off the run, with the same reads at tt
+.options klu
 .tran 100n 275u 0 100n
 
 .control
