@@ -73,7 +73,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capac
 Electrical characteristics
 --------------------------
 
-The table is generated from signoff's report of the run named in its first line. Least and greatest are taken over the corners tt, ss_cold and ff_hot, typical is the value at tt, and a row with a mode column was run in each speed mode. FPN figures are the sigma of 20 fixed-seed mismatch samples at each corner and mode. A row marked pending has no figure in that run, for the reason given.
+The table is generated from signoff's report of the run named in its first line. Least and greatest are taken over the corners tt, ss_cold and ff_hot, typical is the value at tt, and a row with a mode column was run in each speed mode. FPN figures are the sigma of 20 fixed-seed mismatch samples at each corner and mode.
 
 .. include:: datasheet_electrical.rst
 
@@ -189,28 +189,44 @@ FRAME_CYCLES   50000   frame period in clock cycles (5 ms at 10 MHz)
 SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 10 MHz)
 ============== ======= ================================================================
 
-The sequencer passes its Icarus reset test (logic_reset in the table). Its self-checking bench around the column model and its run through the kit's OpenROAD flow were not in run a593c7e:
+The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table). The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, checks the row order, the phases, the park step, the valid window and the speed change, and holds each read within 2 mV of the model's law.
+
+valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (3.6 mV in the model at tt).
+
+The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of |run|:
 
 ================================= ===========================================================
 figure                            value
 ================================= ===========================================================
-self-checking bench failures      pending: the bench waits for the column model
-cell area after the flow          pending: no flow run yet
-worst setup slack, slow and fast  pending: no flow run yet
-worst hold slack, slow and fast   pending: no flow run yet
-routing, DRC and antenna errors   pending: no flow run yet
-routed block picture              pending: doc/figures/logpv_sequencer.png is made by the flow
+standard cells                    1289, 10,479 um2 of cells
+die                               34,518 um2, core 25% full at placement
+worst setup slack                 9.87 ns (slow corner), 15.1 ns (fast corner)
+worst hold slack                  0.104 ns (fast corner), 0.291 ns (slow corner)
+routing, DRC and antenna errors   0
 ================================= ===========================================================
+
+.. figure:: figures/logpv_sequencer.png
+
+   The routed sequencer, from the flow's final GDS in |run|.
+
+Behavioural model
+-----------------
+
+model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog model of the column for system simulation. It takes the photocurrent of each row, vdd, the temperature, fast_q and the phases, and gives out:
+
+    out = vcm - G g (V_oc + V_kick exp(-t_phi1 I / (n (kT/q) C_pd)) - I R_reset) + V_os
+
+with the diode's open-circuit voltage V_oc over temperature, the follower and select gain g and the readout gain G (each with a second-order term), the selection kick V_kick that the diode drains within phi1, and the reset switch's drop. out holds outside evaluation and settles in phi3 with the slew rate and time constant of the mode. model/params/tt.txt holds the parameters fitted at tt from block simulations in |run|. Over the seven transfer points in both modes the model lay within 0.67 mV of the transistors at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot (model_match). Away from 27 C only the diode law carries temperature in the model. doc/model_records.rst holds the model's 64-row transfer from 0 C to 70 C and its output from 1 pA to 1 uA, where reads below about 10 pA have not settled in a 5 ms frame and reads above about 100 nA turn back up with the reset switch's drop.
 
 Supply current
 --------------
 
-The supply current is the average over a row period in steady reading, with the 100 nA reference included, and is given in the electrical table as current_fast and current_slow. In run a593c7e it was 13.79 uA in fast mode and 1.96 uA in slow mode at tt, which is 24.8 uW and 3.5 uW at 1.8 V (extracted core). The specification bounds the current at the typical corner only, and it was not simulated at the other corners. The follower load draws current only during phi1 and phi2, and the sequencer's current is not included.
+The supply current is the average over a row period in steady reading, with the 100 nA reference included, and is given in the electrical table as current_fast and current_slow. In |run| it was 13.79 uA in fast mode and 1.96 uA in slow mode at tt, which is 24.8 uW and 3.5 uW at 1.8 V (extracted core). The specification bounds the current at the typical corner only, and it was not simulated at the other corners. The follower load draws current only during phi1 and phi2, and the sequencer's current is not included.
 
 Area
 ----
 
-The drawn cells were checked by DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run a593c7e.
+The drawn cells were checked by DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in |run|.
 
 ================== ========= ========================= ================================
 cell               area      wiring capacitance        picture
@@ -244,5 +260,5 @@ What was not simulated
 - Temporal noise is an estimate from .noise at held operating points, at tt only, not a transient noise simulation.
 - The 64-row column bench and the supply current ran at tt only. frame_read covers the main function at every corner with four rows.
 - Supply rejection, supply and reference noise, power-up, and ESD were not simulated. The reference current and vcm come from bench sources.
-- The real-number model, its agreement with the transistors (model_match), the sequencer's self-checking bench and the OpenROAD flow are not in run a593c7e. They are marked pending above.
+- The model's parameters come from the three corners only. The sequencer's flow is a timing and routing check of the block alone, with no placement beside the column.
 - The 16-column array with shared bias is not part of this IP.

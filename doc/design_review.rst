@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification found two more cases (C1 and C2). Each finding below names its failing case, the fix that the design carries, and the run or row that covers it. Status is as of run a593c7e, the sign-off run recorded in the README, at the typical corner and at the two corners of the locked limits, with the three drawn cells extracted.
+The plan was reviewed before any design work by reading and hand calculation, and a second reading of the plan and the specification found two more cases (C1 and C2). Each finding below names its failing case, the fix that the design carries, and the run or row that covers it. Status is as of run 07ba216, the sign-off run recorded in the README, at the typical corner and at the two corners of the locked limits, with the three drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - serious for CI time
      - The clock and reset are generated inside the co-simulated sequencer, the phase sources of the other benches pulse only in the slots of a frame, and the column run stops at the 64th read.
      - CPU time table in doc/cpu_time.rst
-     - fixed for CI: the whole .ci/run took 27.6 minutes on 8 cores. Frame runs took under 45 s, but the column run took 885 s beside seven other runs, over its 10-minute budget, on a host where the column run of run 0ff3261's commit took 778 s alone (563 s alone for the present one)
+     - fixed for CI: the whole .ci/run took 21.2 minutes on 8 cores in run 07ba216. Frame runs took under 37 s and the 64-row column run 531 s, on ngspice's sparse solver
    * - R6
      - Fold sources that carry less than the tail let the output-side fold node collapse during evaluation, and settling is about 0.8 us against a 0.65 us budget.
      - minor
@@ -77,7 +77,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
 Drawn core
 ----------
 
-The plan for the drawn core was reviewed the same way, against the first circuit's netlists and the kit's extraction tables. Status is as of run a593c7e (the README), on the extracted layouts of the three drawn cells, and of the crossings run in doc/crossings.rst.
+The plan for the drawn core was reviewed the same way, against the first circuit's netlists and the kit's extraction tables. Status is as of run 07ba216 (the README), on the extracted layouts of the three drawn cells, and of the crossings run in doc/crossings.rst.
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +106,7 @@ The plan for the drawn core was reviewed the same way, against the first circuit
      - serious
      - The kick decays with I over C_pd in the model, and a reset-drop term is added. The model bench takes the kick and C_pd from a one-frame pixel transient at each corner, and the reset drop from an operating point at 10 nA.
      - model_match
-     - fixed, model_match 0.67 mV at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot (signoff sim of the model bench at each corner on commit 0d57300, drawn cells extracted, not yet in a CI run)
+     - fixed, model_match 0.67 mV at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot in run 07ba216 (.ci/run on a clean clone, drawn cells extracted)
    * - D4
      - Once logpv_sample_hold is simulated from its layout, a patch of its schematic alone leaves the simulated netlist unchanged, so the sign fault would fail only LVS.
      - serious
@@ -129,7 +129,7 @@ The plan for the drawn core was reviewed the same way, against the first circuit
 Model and sequencer
 -------------------
 
-Two cases came up while the model, the sequencer's bench around it and the planted faults were built.
+Two cases came up while the model, the sequencer's bench around it and the planted faults were built. Status is as of run 07ba216 (the README).
 
 .. list-table::
    :header-rows: 1

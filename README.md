@@ -20,7 +20,7 @@ The user's reference is the datasheet, doc/datasheet.rst: pins, operating condit
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit a593c7e, called run a593c7e below, which runs `signoff run` on the four configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) are simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics, which carry estimated wire loads. This is written "extracted core" below. signoff's own table writes such a figure as met "on the schematic", because part of the circuit is still a schematic.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 07ba216, called run 07ba216 below, which runs `signoff run` on the four configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) are simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics, which carry estimated wire loads. This is written "extracted core" below. signoff's own table writes such a figure as met "on the schematic", because part of the circuit is still a schematic.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
@@ -37,20 +37,26 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit a5
 | column_read | 12 mV or less | 2.60 mV | tt | extracted core, sequencer co-simulated |
 | stability | 60 degrees or more | 84.3 degrees | ss_cold | extracted core |
 | logic_reset | 0 unknowns | 0 | Icarus | RTL |
-| model_match | 5 mV or less | open: no model yet | | |
-| logic_bench | 0 failures | open: waits for the model | | |
-| flow_violations, flow_setup, flow_hold | 0, 0 ns, 0 ns | open: no flow run yet | | |
+| model_match | 5 mV or less | 1.12 mV | ss_cold slow | model against extracted core |
+| logic_bench | 0 failures | 0 | Icarus | RTL with the column model |
+| flow_violations | 0 | 0 | routed block | OpenROAD flow, sky130hd |
+| flow_setup | 0 ns or more | 9.87 ns | slow corner | OpenROAD flow, 50 MHz, 5% derate |
+| flow_hold | 0 ns or more | 0.104 ns | fast corner | OpenROAD flow, 50 MHz, 5% derate |
 | selection_kick (own row) | within 6 mV | 4.31 mV | ff_hot fast | extracted core |
 | valid_hold (own row) | within 2 mV | -1.32 mV | ss_cold slow | extracted core, sequencer co-simulated |
 | idle_read (own row) | 5 mV or less | 0.17 mV | tt | extracted core |
 
-Other figures of the same run: the lowest output-side fold node in evaluation is 1.16 V (ss_cold fast), and the drift of an unselected 10 pA pixel while three brighter rows are read is under 0.013 mV. The column configuration's planted fault (fault_phase_swap) was caught by log_slope.
+Other figures of the same run: the lowest output-side fold node in evaluation is 1.16 V (ss_cold fast), and the drift of an unselected 10 pA pixel while three brighter rows are read is under 0.013 mV. The model differs from the transistors by 0.67 mV at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot. The sequencer routed with 1289 cells (10,479 um2 of cells on a 34,518 um2 die), and its worst setup slack at the fast corner was 15.1 ns and its worst hold slack at the slow corner 0.291 ns.
 
-Figures marked open are listed in signoff/pending with their reason. The CPU time of each bench run of run a593c7e is in doc/cpu_time.rst. The whole of .ci/run took 27.6 minutes on 8 cores, of which the 64-row column bench took 14.8 minutes beside the other benches. That host was slower than the one of the earlier records: there the column bench of commit 9cfeb49, run alone on the schematic, took 778 s, against 280 s in run 0ff3261, and the present column bench took 563 s alone with the drawn cells extracted.
+All four configurations gave SIGNOFF PASS. The column configuration's three planted faults were caught: fault_phase_swap by log_slope (the output rises with light, down to -71.3 mV/decade), fault_follower_well by log_slope (5.1 mV/decade at ss_cold fast, and under 45 mV/decade at tt fast), and fault_phase_overlap by logic_bench (2811 failed checks). The layout fault fault_missing_via was caught by lvs in signoff/logpv_fpn.toml.
+
+The follower-well fault also moves the model's fitted figures, as the model bench of run 458dbd5 (.ci/run on a clean clone of the merge before the fault was moved to log_slope) showed: at tt the fast follower gain's second-order term went from 0.00 to -0.91 /V and the slow follower gain from 0.96 to 0.84, and model_match read 10.4 mV at tt and 6.9 mV at ff_hot. At ss_cold the faulty readout's evaluation step had no exponential tail, so the model bench stopped with an error there, and signoff does not count a row that errors at one corner as the catch. The fault is therefore judged by log_slope (doc/design_review.rst, M2).
+
+signoff/pending lists no open item. The CPU time of each bench run of run 07ba216 is in doc/cpu_time.rst. The whole of .ci/run took 21.2 minutes on 8 cores. signoff starts the benches in the order of the locked rows, so the 64-row column bench starts after the 120 FPN runs and is the longest path: it runs on ngspice's sparse solver (KLU), which took its analysis from 883 s to 609 s at tt, run alone, with the same reads.
 
 ## Drawn cells
 
-Each drawn cell is one Magic script in layout/, which places the kit's devices through Magic's sky130 generators and wires them by hand. Each has its own configuration (signoff/CELL.toml, kind analog), which lists all three drawn cells with their layouts and judges the cell's row on the extracted netlists. All three passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run a593c7e, with the verdict SIGNOFF PASS.
+Each drawn cell is one Magic script in layout/, which places the kit's devices through Magic's sky130 generators and wires them by hand. Each has its own configuration (signoff/CELL.toml, kind analog), which lists all three drawn cells with their layouts and judges the cell's row on the extracted netlists. All three passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run 07ba216, with the verdict SIGNOFF PASS.
 
 | cell | area | wiring capacitance | row (worst of three corners) | picture |
 |---|---|---|---|---|
@@ -100,9 +106,9 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 
 ## Sequencer and flow
 
-The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window and the speed change. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame are checked for order and timing only. signoff's logic bench (`make -s logic-signoff`) runs this bench, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset. In `signoff sim signoff/column.toml logic` on commit 0d2ca5d, with the model's typical parameters, every check passed, the reads lay within 0.004 mV of the law, no output was unknown after reset, and the bench took 16 s. The planted fault fault_phase_overlap, with phi3 rising on the last cycle of the dark read, gave 2811 failures there.
+The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window and the speed change. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame are checked for order and timing only. signoff's logic bench (`make -s logic-signoff`) runs this bench, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset. In run 07ba216, with the model's typical parameters, every check passed and no output was unknown after reset. In the bench's first run (`signoff sim signoff/column.toml logic` on commit 0d2ca5d) the reads lay within 0.004 mV of the law and the bench took 16 s. The planted fault fault_phase_overlap, with phi3 rising on the last cycle of the dark read, gave 2811 failed checks in run 07ba216.
 
-`make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). In `signoff sim signoff/column.toml flow` on commit 61c5fca the block routed with no violation, a worst setup slack of 9.872 ns (slow) and a worst hold slack of 0.104 ns (fast), in 6.5 minutes of wall time on two threads. The core is 25% full, because the router then needs fewer passes, and has a 4 um margin that keeps the pins clear of the power grid (doc/notes/flow-pin-strap-spacing.rst). doc/figures/logpv_sequencer.png shows the routed block (`make figures`).
+`make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). In run 07ba216 the block routed with no violation, a worst setup slack of 9.872 ns (slow) and a worst hold slack of 0.104 ns (fast), and the flow itself took 328 s of wall time on two threads. The core is 25% full, because the router then needs fewer passes, and has a 4 um margin that keeps the pins clear of the power grid (doc/notes/flow-pin-strap-spacing.rst). doc/figures/logpv_sequencer.png shows the routed block (`make figures`).
 
 ## Files
 
