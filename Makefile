@@ -11,7 +11,7 @@ FLOW_SOURCES := rtl/logpv_sequencer.sv $(wildcard flow/*) scripts/flow_report.py
 
 -include logic.mk
 
-.PHONY: all netlist layout flow test signoff check demo figures crossings noise datasheet model-records clean
+.PHONY: all netlist layout shield flow test signoff check demo figures crossings noise datasheet model-records clean
 all: netlist layout cosim
 
 netlist: $(NETLISTS)
@@ -29,13 +29,17 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	$(XSCHEM) -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# every drawn cell dark under metal5 but for its light windows
+shield: $(LAYOUTS)
+	$(or $(PYTHON_EXE),python3) scripts/light_shield.py $(LAYOUTS)
+
 test: all logic-test
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 signoff: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+check: test shield signoff
 
 # the sequencer through the kit's OpenROAD flow, with its violations and slack
 flow:
