@@ -325,5 +325,14 @@ foreach net $tracks {
 set phi2_x [lindex $span(phi2) 0]
 port_label phi2 metal2 [expr {$phi2_x - 0.16}] [expr {[track phi2] - 0.1}] [expr {$phi2_x + 0.16}] [expr {[track phi2] + 0.1}]
 
+# light shield
+# metal5 on vss over the whole cell, at least 2 um past every diffusion and poly
+set shield_x [expr {[lindex $span(vss) 0] + 0.3}]
+via2 $shield_x [track vss]
+via3 $shield_x [track vss]
+pad metal4 $shield_x [track vss] 0.6
+pad via4 $shield_x [track vss] 0.4
+rect metal5 0.1 -1.8 49.0 34.9
+
 gds write logpv_fpn
 quit -noprompt

@@ -423,6 +423,14 @@ foreach y [list $logic_vdd $switch_vdd] {
     land vdd $y $vdd_spine
 }
 
+# light shield
+# metal5 on vss over the whole cell, at least 2 um past every diffusion and poly
+set shield_y 12.0
+via3 $vss_spine $shield_y
+rect m4 [expr {$vss_spine - 0.6}] [expr {$shield_y - 0.6}] [expr {$vss_spine + 0.6}] [expr {$shield_y + 0.6}]
+rect via4 [expr {$vss_spine - 0.4}] [expr {$shield_y - 0.4}] [expr {$vss_spine + 0.4}] [expr {$shield_y + 0.4}]
+rect m5 -5.75 -0.22 62.5 58.4
+
 # tracks
 dict for {key extent} $spans {
     lassign $key net y
