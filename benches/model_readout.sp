@@ -44,7 +44,11 @@ cout out vss 2p
 .csparam step={pd_step}
 .csparam phi3_start={tstart + 7 * trow + delay_phi3}
 .csparam phi3_end={tstart + 7 * trow + delay_phi3 + cyc_phi3 * tclk}
-* the transfer bench's steps: the fast dark read's last settling moves by up to 1 mV with the maximum step
+* breakpoints every 10 ns from the last evaluation on, so that the settling fit sees a small linear step's tail
+vsample sample vss pulse(0 1 {tstart + 7 * trow + delay_phi3} 1n 1n 4n 10n)
+rsample sample vss 1meg
+
+* the transfer bench's steps elsewhere: the fast dark read's last settling moves by up to 1 mV with the maximum step
 .tran 100n {tstart + 8 * trow} 0 2u
 
 .control
