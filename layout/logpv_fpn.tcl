@@ -331,8 +331,9 @@ set shield_x [expr {[lindex $span(vss) 0] + 0.3}]
 via2 $shield_x [track vss]
 via3 $shield_x [track vss]
 pad metal4 $shield_x [track vss] 0.6
-pad via4 $shield_x [track vss] 0.4
+# the sheet goes first, since paint over a contact replaces it
 rect metal5 0.1 -1.8 49.0 34.9
+pad via4 $shield_x [track vss] 0.6
 
 gds write logpv_fpn
 quit -noprompt

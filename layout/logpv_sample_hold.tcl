@@ -428,8 +428,9 @@ foreach y [list $logic_vdd $switch_vdd] {
 set shield_y 12.0
 via3 $vss_spine $shield_y
 rect m4 [expr {$vss_spine - 0.6}] [expr {$shield_y - 0.6}] [expr {$vss_spine + 0.6}] [expr {$shield_y + 0.6}]
-rect via4 [expr {$vss_spine - 0.4}] [expr {$shield_y - 0.4}] [expr {$vss_spine + 0.4}] [expr {$shield_y + 0.4}]
+# the sheet goes first, since paint over a contact replaces it
 rect m5 -5.75 -0.22 62.5 58.4
+rect via4 [expr {$vss_spine - 0.6}] [expr {$shield_y - 0.6}] [expr {$vss_spine + 0.6}] [expr {$shield_y + 0.6}]
 
 # tracks
 dict for {key extent} $spans {

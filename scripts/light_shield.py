@@ -8,6 +8,10 @@ import klayout.db as db
 METAL5 = (72, 20)
 EXPOSED = {"diffusion": (65, 20), "tap": (65, 44), "poly": (66, 20)}
 WINDOW_LABEL = "light_window"
+SHIELD_NET = "vss"
+
+# metals from li up, each with the cut that lands on it from below; labels on datatypes 5 and 16
+METALS = [(67, None), (68, (67, 44)), (69, (68, 44)), (70, (69, 44)), (71, (70, 44)), (72, (71, 44))]
 OVERLAP_UM = 2.0
 
 
@@ -36,6 +40,30 @@ def window_points(layout, cell):
                 points.append(db.Point(text.x, text.y))
             shapes.next()
     return points
+
+
+def shield_nets(layout, cell):
+    """Names of the nets that hold metal5, traced down the via stack to the labels."""
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    below = None
+    for number, cut in METALS:
+        metal = netlist.make_layer(layout.layer(number, 20), f"metal_{number}")
+        netlist.connect(metal)
+        for datatype in (5, 16):
+            netlist.connect(metal, netlist.make_text_layer(layout.layer(number, datatype), f"text_{number}_{datatype}"))
+        if below is not None:
+            via = netlist.make_layer(layout.layer(*cut), f"via_{number}")
+            netlist.connect(via)
+            netlist.connect(below, via)
+            netlist.connect(via, metal)
+        below = metal
+    netlist.extract_netlist()
+    circuit = netlist.netlist().circuit_by_name(cell.name)
+    names = []
+    for net in circuit.each_net():
+        if not netlist.shapes_of_net(net, below, True).is_empty():
+            names.append(net.name or "")
+    return names
 
 
 def open_shapes(path):
@@ -74,6 +102,9 @@ def open_shapes(path):
                 box = polygon.bbox()
                 found.append((name, box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu,
                                uncovered.area() * dbu * dbu))
+    for name in shield_nets(layout, cell):
+        if name.lower() != SHIELD_NET:
+            found.append(("metal5 not tied to vss (net " + (name or "unnamed") + ")", 0, 0, 0, 0, 0))
     return cell.name, found
 
 
@@ -90,6 +121,9 @@ def main(argv=None):
             failed = True
             continue
         for layer, left, bottom, right, top, area in found:
+            if layer.startswith("metal5"):
+                print(f"{name}: {layer}")
+                continue
             print(f"{name}: {layer} at ({left:.3f}, {bottom:.3f}) to ({right:.3f}, {top:.3f}) um "
                   f"has {area:.3f} um2 of its {OVERLAP_UM:g} um halo outside the shield")
         print(f"{name}: {len(found)} open shapes")

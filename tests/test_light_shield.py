@@ -11,7 +11,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import light_shield  # noqa: E402
 
 
-def write_cell(path, shapes, labels=()):
+# a via4 on a metal4 pad labelled vss ties the sheet
+def tie(x, y, net="vss"):
+    shapes = [((71, 20), (x - 0.6, y - 0.6, x + 0.6, y + 0.6)), ((71, 44), (x - 0.4, y - 0.4, x + 0.4, y + 0.4))]
+    return shapes, [((71, 5), net, x, y)]
+
+
+def write_cell(path, shapes, labels=(), at=(11, 12.5), net="vss", via=True):
+    stack, names = tie(*at, net)
+    shapes = list(shapes) + (stack if via else stack[:1])
+    labels = list(labels) + names
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("shielded")
@@ -70,22 +79,35 @@ class LightShield(unittest.TestCase):
 
     def test_inside_a_window(self):
         sheet = [(METAL5, (0, 0, 30, 8)), (METAL5, (0, 14, 30, 22)), (METAL5, (0, 8, 6, 14)), (METAL5, (16, 8, 30, 14))]
-        write_cell(self.path, [DIFFUSION] + sheet, [((72, 5), "light_window", 11, 12)])
+        write_cell(self.path, [DIFFUSION] + sheet, [((72, 5), "light_window", 11, 12)], at=(20, 4))
         code, out = run(self.path)
         self.assertEqual(code, 0, out)
 
     def test_label_outside_the_opening(self):
         sheet = [(METAL5, (0, 0, 30, 8)), (METAL5, (0, 14, 30, 22)), (METAL5, (0, 8, 6, 14)), (METAL5, (16, 8, 30, 14))]
-        write_cell(self.path, [DIFFUSION] + sheet, [((72, 5), "light_window", 20, 4)])
+        write_cell(self.path, [DIFFUSION] + sheet, [((72, 5), "light_window", 20, 4)], at=(20, 4))
         code, out = run(self.path)
         self.assertEqual(code, 1)
         self.assertIn("diffusion at", out)
 
     def test_other_label_is_no_window(self):
         sheet = [(METAL5, (0, 0, 30, 8)), (METAL5, (0, 14, 30, 22)), (METAL5, (0, 8, 6, 14)), (METAL5, (16, 8, 30, 14))]
-        write_cell(self.path, [DIFFUSION] + sheet, [((72, 5), "vss", 11, 12)])
+        write_cell(self.path, [DIFFUSION] + sheet, [((72, 5), "window", 11, 12)], at=(20, 4))
         code, _ = run(self.path)
         self.assertEqual(code, 1)
+
+    def test_floating_sheet(self):
+        # the via4 is left out, so the sheet is a net of its own
+        write_cell(self.path, [DIFFUSION, (METAL5, (0, 0, 30, 30))], via=False)
+        code, out = run(self.path)
+        self.assertEqual(code, 1)
+        self.assertIn("metal5 not tied to vss (net unnamed)", out)
+
+    def test_sheet_on_another_net(self):
+        write_cell(self.path, [DIFFUSION, (METAL5, (0, 0, 30, 30))], net="vdd")
+        code, out = run(self.path)
+        self.assertEqual(code, 1)
+        self.assertIn("metal5 not tied to vss (net vdd)", out)
 
     def test_no_metal5(self):
         write_cell(self.path, [DIFFUSION, ((71, 20), (0, 0, 30, 30))])
