@@ -38,14 +38,19 @@ ccol col vss 1p
 xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
+* breakpoints every 10 ns through the park and first read of the second fast frame, for the model's phase test
+vsample sample vss pulse(0 1 5.0005m 1n 1n 4n 10n 800)
+rsample sample vss 1meg
+
 * the second frame starts 5 ms after the first, and its four reads end within 0.2 ms
 .csparam half={vdd / 2}
 .tran 100n 5.25m 0 1u
 
 .control
 set num_threads=1
-save v(out) v(valid) v(park) v(pd3)
+save v(out) v(valid) v(park) v(pd3) v(phi2) v(phi3)
 run
+wrdata frame_wave.dat v(out) v(phi2) v(phi3)
 
 * reads of the second frame: valid rises 5 to 8, sampled one cycle after the rise and one before the fall.
 * hold_mv is the largest rise and fall of out from its first sample through the window.

@@ -295,9 +295,9 @@ module logpv_column_model #(
         signal = 2.0 * (top - reference);
         target = (phi2 || last_phi2) ? vcm + readout_offset[mode] : readout(signal, mode);
 
-        // out follows its target only while phi3 is high
-        if (phi3 || last_phi3) begin
-            if (last_phi3)
+        // out follows x through the auto-zero, evaluates from there, and holds between
+        if (phi2 || last_phi2 || phi3 || last_phi3) begin
+            if (last_phi2 || last_phi3)
                 out = clamp(trajectory($realtime));
             from_level = out;
             from_time = $realtime;
@@ -311,9 +311,9 @@ module logpv_column_model #(
 
     always begin
         @(moved);
-        while (phi3 && (out - goal > SETTLED || goal - out > SETTLED)) begin
+        while ((phi2 || phi3) && (out - goal > SETTLED || goal - out > SETTLED)) begin
             #(SETTLE_STEP);
-            if (phi3)
+            if (phi2 || phi3)
                 out = clamp(trajectory($realtime));
         end
     end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that the benches compute from ngspice output: log-law fit, output steps and settling time."""
+"""Figures that the benches compute from ngspice output: log-law fit, output steps, settling time and row-order memory."""
 
 import argparse
 import math
@@ -80,6 +80,20 @@ def settling_time(times, volts, start, band):
     return time + share * (next_time - time) - start
 
 
+def order_memory(reference, orders):
+    """Each read of every other order less the reference order's read at the same photocurrent, in mV."""
+    currents, outs = reference
+    if len(set(currents)) != len(currents):
+        raise MeasureError("the reference order reads one photocurrent twice")
+    differences = []
+    for other_currents, other_outs in orders:
+        if sorted(other_currents) != sorted(currents):
+            raise MeasureError("an order does not read the reference's photocurrents")
+        for current, out in zip(other_currents, other_outs):
+            differences.append((out - outs[currents.index(current)]) * 1e3)
+    return differences
+
+
 def read_points(text, prefix):
     """Pairs of 'PREFIX_N_current = I' and 'PREFIX_N_out = V' lines, in the order of N."""
     found = {}
@@ -148,6 +162,11 @@ def main(argv=None):
     step.add_argument("--prefix", default="read")
     step.add_argument("--log", default="run.log")
     step.add_argument("--name", default="step_min_mv")
+    memory = commands.add_parser("memory", help="reads of other orders against the reference order's, ORDER_N_current and ORDER_N_out")
+    memory.add_argument("--reference", required=True)
+    memory.add_argument("--orders", required=True, nargs="+")
+    memory.add_argument("--log", default="run.log")
+    memory.add_argument("--name", default="memory_mv")
     settle = commands.add_parser("settle", help="time to the last exit from a band")
     settle.add_argument("wave")
     settle.add_argument("--start", required=True, help="seconds, or a figure of run.log")
@@ -161,6 +180,14 @@ def main(argv=None):
             print(f"{arguments.deviation} = {deviation:.4f}")
         elif arguments.command == "steps":
             print(f"{arguments.name} = {smallest_step(*read_points(read_log(arguments.log), arguments.prefix)):.4f}")
+        elif arguments.command == "memory":
+            text = read_log(arguments.log)
+            rounded = [[float(f"{current:.4g}") for current in currents] for currents, _ in
+                       [read_points(text, prefix) for prefix in [arguments.reference] + arguments.orders]]
+            points = [read_points(text, prefix)[1] for prefix in [arguments.reference] + arguments.orders]
+            differences = order_memory((rounded[0], points[0]), list(zip(rounded[1:], points[1:])))
+            for difference in differences:
+                print(f"{arguments.name} = {difference:.4f}")
         else:
             times, volts = read_wave(os.path.join(run_folder(), arguments.wave))
             start = float(arguments.start) if re.fullmatch(NUMBER, arguments.start) else read_figure(read_log("run.log"), arguments.start)

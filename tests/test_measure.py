@@ -162,6 +162,29 @@ class Figures(unittest.TestCase):
             measure.read_figure("t = failed\n", "t")
 
 
+class Memory(unittest.TestCase):
+    currents = [1e-11, 1e-10, 1e-9]
+    reference = (currents, [0.65, 0.59, 0.53])
+
+    def test_each_read_against_the_same_current(self):
+        descending = (self.currents[::-1], [0.5312, 0.59, 0.6485])
+        self.assertEqual([round(value, 6) for value in measure.order_memory(self.reference, [descending])], [1.2, 0.0, -1.5])
+
+    def test_sign_follows_the_other_order(self):
+        higher = (self.currents, [0.652, 0.59, 0.53])
+        lower = (self.currents, [0.648, 0.59, 0.53])
+        self.assertAlmostEqual(measure.order_memory(self.reference, [higher, lower])[0], 2.0, places=6)
+        self.assertAlmostEqual(measure.order_memory(self.reference, [lower, higher])[0], -2.0, places=6)
+
+    def test_orders_must_read_the_same_currents(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.order_memory(self.reference, [([1e-11, 1e-10, 1e-8], [0.65, 0.59, 0.47])])
+        with self.assertRaises(measure.MeasureError):
+            measure.order_memory(self.reference, [(self.currents[:2], [0.65, 0.59])])
+        with self.assertRaises(measure.MeasureError):
+            measure.order_memory(([1e-11, 1e-11], [0.65, 0.65]), [([1e-11, 1e-11], [0.65, 0.65])])
+
+
 class CommandLine(unittest.TestCase):
     def run_script(self, folder, *arguments):
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))
@@ -177,6 +200,19 @@ class CommandLine(unittest.TestCase):
             self.assertEqual(done.returncode, 0, done.stderr)
             figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
             self.assertAlmostEqual(float(figures["slope_mv_dec"]), 62, places=2)
+
+    def test_memory_from_log(self):
+        with tempfile.TemporaryDirectory() as folder:
+            lines = ["order_0_1_current = 1e-11", "order_0_1_out = 0.65", "order_0_2_current = 3.16228e-10", "order_0_2_out = 0.56",
+                     "order_1_1_current = 3.16228e-10", "order_1_1_out = 0.5612", "order_1_2_current = 1e-11", "order_1_2_out = 0.6491"]
+            Path(folder, "run.log").write_text("\n".join(lines) + "\n")
+            done = self.run_script(folder, "memory", "--reference", "order_0", "--orders", "order_1")
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertEqual(done.stdout.split(), ["memory_mv", "=", "1.2000", "memory_mv", "=", "-0.9000"])
+            Path(folder, "run.log").write_text("\n".join(lines[:-1] + ["order_1_2_out = nan"]) + "\n")
+            done = self.run_script(folder, "memory", "--reference", "order_0", "--orders", "order_1")
+            self.assertNotEqual(done.returncode, 0)
+            self.assertNotIn("memory_mv", done.stdout)
 
     def test_missing_log_fails(self):
         with tempfile.TemporaryDirectory() as folder:

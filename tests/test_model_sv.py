@@ -12,6 +12,19 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 CURRENTS = [1e-11 * 10 ** (index / 2) for index in range(7)]
+FAST_EVALUATION_S = 11 * 100e-9
+
+
+def evaluated(goal, start, tau, rate, seconds):
+    """out after an evaluation that slews from start until it is rate * tau from goal, then settles exponentially"""
+    distance = goal - start
+    knee = math.copysign(rate * tau, distance)
+    slewing = (distance - knee) / math.copysign(rate, distance)
+    if slewing <= 0:
+        return goal - distance * math.exp(-seconds / tau)
+    if seconds < slewing:
+        return start + math.copysign(rate, distance) * seconds
+    return goal - knee * math.exp(-(seconds - slewing) / tau)
 
 
 class ColumnModel(unittest.TestCase):
@@ -47,27 +60,30 @@ class ColumnModel(unittest.TestCase):
         return subprocess.run(["vvp", "-n", str(self.bench), f"+logpv_params={params}", f"+currents={self.currents}",
                                f"+fast={fast}", f"+temp={temp}", "+vdd=1.8"], capture_output=True, text=True)
 
-    def reads(self, params, fast=1, temp=27.0):
+    def reads(self, params, fast=1, temp=27.0, gap_mv=0.1):
         result = self.run_model(params, fast, temp)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         currents, outs = measure.read_points(result.stdout, "read")
         self.assertEqual(len(outs), 7)
-        self.assertLess(measure.read_figure(result.stdout, "law_gap_mv"), 0.1)
+        self.assertLess(measure.read_figure(result.stdout, "law_gap_mv"), gap_mv)
         return outs
 
     def test_ideal_column_reads_the_open_circuit_voltage(self):
         for fast, temp in [(1, 27.0), (0, 27.0), (1, 70.0)]:
             outs = self.reads(CASES / "model_params_ideal.txt", fast, temp)
             for current, out in zip(CURRENTS, outs):
-                expected = 0.9 - model_fit.open_circuit(current, 1.0, 1e-15, 3.0, 1.11, temp)
-                self.assertAlmostEqual(out, expected, delta=1e-5, msg=f"{current:g} A, fast {fast}, {temp} C")
+                settled = 0.9 - model_fit.open_circuit(current, 1.0, 1e-15, 3.0, 1.11, temp)
+                # each evaluation starts from vcm, where the auto-zero left out; fast mode keeps a tail of some 15 uV
+                expected = evaluated(settled, 0.9, 100e-9, 1.7e6, FAST_EVALUATION_S) if fast else settled
+                self.assertAlmostEqual(out, expected, delta=2e-6, msg=f"{current:g} A, fast {fast}, {temp} C")
 
     def test_readout_gain_and_offset(self):
-        outs = self.reads(self.params(fast_readout_gain=2.0, fast_readout_offset=0.003))
+        # twice the step leaves a tail of up to 0.2 mV at the end of a fast evaluation
+        outs = self.reads(self.params(fast_readout_gain=2.0, fast_readout_offset=0.003), gap_mv=0.3)
         for current, out in zip(CURRENTS, outs):
-            expected = 0.903 - 2.0 * model_fit.open_circuit(current, 1.0, 1e-15, 3.0, 1.11, 27.0)
-            # the first row's step from the park level is the largest, 20 uV short of its end after 1.1 us
-            self.assertAlmostEqual(out, expected, delta=3e-5)
+            settled = 0.903 - 2.0 * model_fit.open_circuit(current, 1.0, 1e-15, 3.0, 1.11, 27.0)
+            expected = evaluated(settled, 0.903, 100e-9, 1.7e6, FAST_EVALUATION_S)
+            self.assertAlmostEqual(out, expected, delta=2e-6)
 
     def test_kick_decays_with_light(self):
         plain = self.reads(CASES / "model_params_ideal.txt")
@@ -93,6 +109,54 @@ class ColumnModel(unittest.TestCase):
             self.assertNotEqual(result.returncode, 0, path)
             self.assertIn("FATAL", result.stdout + result.stderr)
         self.assertIn("slow_kick", self.run_model(missing_name).stdout)
+
+
+def crossings(times, volts, level=0.9):
+    """Times at which a phase crosses level, each with its direction."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(times, volts), zip(times[1:], volts[1:])):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append((t0 + (level - v0) / (v1 - v0) * (t1 - t0), "up" if v1 > v0 else "down"))
+    return found
+
+
+class Waveform(unittest.TestCase):
+    """The model against the frame bench's transistor waveform of a park and a fast 10 nA read at tt."""
+
+    def test_out_through_phi2_and_evaluation(self):
+        rows = [[float(word) for word in line.split()] for line in (CASES / "frame_wave_tt.txt").read_text().splitlines()
+                if line.strip() and not line.startswith("#")]
+        self.assertGreater(len(rows), 100)
+        times = [(row[0] - rows[0][0]) * 1e9 for row in rows]
+        outs = [row[1] for row in rows]
+        phi2 = crossings(times, [row[2] for row in rows])
+        phi3 = crossings(times, [row[3] for row in rows])
+        self.assertEqual([kind for _, kind in phi2], ["up", "down", "up", "down"])
+        self.assertEqual([kind for _, kind in phi3], ["down", "up", "down"])
+        edges = {"park_start": phi2[0][0], "park_end": phi2[1][0], "dark_start": phi2[2][0], "dark_end": phi2[3][0],
+                 "evaluate_start": phi3[1][0], "evaluate_end": phi3[2][0], "stop": times[-1]}
+        with tempfile.TemporaryDirectory() as folder:
+            bench = Path(folder) / "wave.vvp"
+            sources = [ROOT / "model/logpv_column.sv", ROOT / "tests/model/logpv_column_model_wave_tb.sv"]
+            result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(bench)] + [str(path) for path in sources],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+            result = subprocess.run(["vvp", "-n", str(bench), f"+logpv_params={ROOT / 'model/params/tt.txt'}"]
+                                    + [f"+{name}={round(value)}" for name, value in edges.items()], capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        model = {round(float(words[1])): float(words[2]) for words in
+                 (line.split() for line in result.stdout.splitlines()) if words and words[0] == "out_at"}
+        self.assertEqual(len(model), len(times))
+
+        # from 0.5 us into each phi2 and into evaluation, until the phase falls
+        compared = 0
+        for start, end, settle in [(edges["park_start"], edges["park_end"], 500), (edges["dark_start"], edges["dark_end"], 500),
+                                   (edges["evaluate_start"], edges["evaluate_end"], 500)]:
+            for time, out in zip(times, outs):
+                if start + settle <= time < end - 50:
+                    self.assertAlmostEqual(model[round(time)], out, delta=0.005, msg=f"{time:.0f} ns into the window")
+                    compared += 1
+        self.assertGreater(compared, 25)
 
 
 class Phases(unittest.TestCase):
