@@ -18,7 +18,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 MODES = {"0": "slow", "1": "fast"}
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 MODEL_COLUMNS = ("mode", "current_a", "transistor_v", "model_v")
-DRAWN = ("logpv_sample_hold", "logpv_fpn", "logpv_ota")
+DRAWN = ("logpv_pixel", "logpv_sample_hold", "logpv_fpn", "logpv_ota", "logpv_bias")
 
 
 class DataError(Exception):
@@ -219,8 +219,10 @@ def electrical_rows(rows, values, report, extracted):
         for mode in modes:
             picked = [value for value in found if value[2] == mode]
             typical = [value[3] for value in picked if value[1] == "tt"]
-            table.append([name, mode or "", number(min(value[3] for value in picked)),
-                          spread(typical) if typical else "", number(max(value[3] for value in picked)),
+            least, greatest = number(min(value[3] for value in picked)), number(max(value[3] for value in picked))
+            if {value[1] for value in picked} == {"tt"}:
+                least = greatest = "tt only"
+            table.append([name, mode or "", least, spread(typical) if typical else "", greatest,
                           unit, limit_text(row), source_of(row, {value[5] for value in picked}, extracted)])
     return table
 

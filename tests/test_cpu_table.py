@@ -34,6 +34,15 @@ class CpuTable(unittest.TestCase):
             Path(folder, "model", "ss_cold", "pixel", "run.log").write_text("Total analysis time (seconds) = 7\n")
             self.assertEqual(sorted(cpu_table.run_times(folder)["model"]), [("ss_cold", 7.0), ("tt", 76.0)])
 
+    def test_paths_relative_to_the_checkout(self):
+        with tempfile.TemporaryDirectory() as folder:
+            spec = Path(folder, "clone", "build", "signoff", "column", "spec")
+            spec.mkdir(parents=True)
+            Path(folder, "clone", ".git").mkdir()
+            self.assertEqual(cpu_table.repository_path(spec), "build/signoff/column/spec")
+            with self.assertRaises(ValueError):
+                cpu_table.repository_path(Path(folder))
+
     def test_log_without_time_is_left_out(self):
         with tempfile.TemporaryDirectory() as folder:
             Path(folder, "frame", "tt").mkdir(parents=True)

@@ -24,6 +24,7 @@ log_slope,ss_cold fast=1,56.0,mV/decade,schematic
 settle_fast,ff_hot,0.53,us,schematic
 settle_fast,tt,0.59,us,schematic
 settle_fast,ss_cold,0.66,us,schematic
+current_fast,tt,13.8,uA,schematic
 """
 
 REPORT = {"checks": {"spec": {"items": [
@@ -80,13 +81,18 @@ class ElectricalTable(unittest.TestCase):
         code, out, err = run([str(folder), "--run", "run test", "--config", str(CONFIG), "--no-plots"])
         self.assertEqual(code, 0, err)
         return {(line.split()[0], line.split()[1]): line.split() for line in out.splitlines()
-                if line.startswith(("log_slope", "settle_fast"))}, out
+                if line.startswith(("log_slope", "settle_fast", "current_fast"))}, out
 
     def test_least_typical_greatest_per_mode(self):
         rows, _ = self.table()
         self.assertEqual(rows[("log_slope", "fast")][2:5], ["56", "62", "69"])
         self.assertEqual(rows[("log_slope", "slow")][2:5], ["58.5", "64", "71"])
         self.assertEqual(rows[("settle_fast", "0.53")][1:4], ["0.53", "0.59", "0.66"])
+
+    def test_typical_only_rows_say_so(self):
+        rows, out = self.table()
+        line = next(line for line in out.splitlines() if line.startswith("current_fast"))
+        self.assertEqual(line.split()[1:6], ["tt", "only", "13.8", "tt", "only"])
 
     def test_order_of_values_does_not_matter(self):
         header, *lines = VALUES.splitlines()
