@@ -26,6 +26,10 @@ xphases phi1 phi2 phi3 vdrv vss row_phases slots=3
 xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
+* between frames x is held only by C_dark, C_f and the open auto-zero switch, so its operating point
+* is left to leakage, and some mismatch samples found it only through ngspice's transient fallback
+.ic v(xreadout.x)={vcm}
+
 .param tread={tstart + tframe}
 .csparam read_10p={tread + 2 * trow - tclk / 2}
 .csparam read_10n={tread + 3 * trow - tclk / 2}
