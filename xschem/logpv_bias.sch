@@ -301,28 +301,3 @@ C {lab_pin.sym} 2180 370 0 1 {name=l58 lab=vdd}
 C {lab_pin.sym} 2180 430 0 1 {name=l59 lab=vbp_load}
 C {lab_pin.sym} 2180 400 0 1 {name=l60 lab=vdd}
 T {W=4 L=2: one unit of the follower load, wide for headroom} 2270 388 0 0 0.18 0.18 {}
-T {wire loads} -60 690 0 0 0.4 0.4 {}
-C {capa.sym} 0 800 0 0 {name=Cwire1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 770 0 1 {name=l61 lab=iref}
-C {lab_pin.sym} 0 830 0 1 {name=l62 lab=vss}
-T {wire load on iref} 110 788 0 0 0.18 0.18 {}
-C {capa.sym} 720 800 0 0 {name=Cwire2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 770 0 1 {name=l63 lab=vbp}
-C {lab_pin.sym} 720 830 0 1 {name=l64 lab=vss}
-T {wire load on vbp} 830 788 0 0 0.18 0.18 {}
-C {capa.sym} 1440 800 0 0 {name=Cwire3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1440 770 0 1 {name=l65 lab=vbn}
-C {lab_pin.sym} 1440 830 0 1 {name=l66 lab=vss}
-T {wire load on vbn} 1550 788 0 0 0.18 0.18 {}
-C {capa.sym} 2160 800 0 0 {name=Cwire4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2160 770 0 1 {name=l67 lab=vbpc}
-C {lab_pin.sym} 2160 830 0 1 {name=l68 lab=vss}
-T {wire load on vbpc} 2270 788 0 0 0.18 0.18 {}
-C {capa.sym} 0 950 0 0 {name=Cwire5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 920 0 1 {name=l69 lab=vbnc}
-C {lab_pin.sym} 0 980 0 1 {name=l70 lab=vss}
-T {wire load on vbnc} 110 938 0 0 0.18 0.18 {}
-C {capa.sym} 720 950 0 0 {name=Cwire6 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 720 920 0 1 {name=l71 lab=vbp_load}
-C {lab_pin.sym} 720 980 0 1 {name=l72 lab=vss}
-T {wire load on vbp_load} 830 938 0 0 0.18 0.18 {}

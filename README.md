@@ -115,7 +115,7 @@ The sequencer's bench runs logpv_sequencer with the column model in Icarus (test
 | folder | contents |
 |---|---|
 | xschem | leaf cells: logpv_pixel, logpv_sample_hold, logpv_ota, logpv_fpn, logpv_bias |
-| layout | Magic scripts of the drawn cells: logpv_sample_hold, logpv_fpn, logpv_ota |
+| layout | Magic scripts of the drawn cells: logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias |
 | spice | logpv_readout and logpv_column, the bench photodiode, and the co-simulation harness of the sequencer |
 | rtl | logpv_sequencer and its co-simulation wrapper |
 | flow | the OpenROAD flow script of the sequencer, its configuration and constraints |
