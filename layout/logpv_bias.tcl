@@ -76,6 +76,7 @@ proc device {name type x y params} {
     delete
     getcell $definition child 0 0 parent [grid $x] [grid $y]
     identify $name
+    lappend ::devices $name
 }
 
 proc pitch {l} {
@@ -112,6 +113,8 @@ proc dummy {name type x_end y w l direction rails} {
     return $x
 }
 
+set devices {}
+
 # metal2 tracks, each drawn last over the span of the vias that landed on it
 set spans [dict create]
 
@@ -144,7 +147,6 @@ set y_main 2.0
 set y_base 10.3
 set y_load_base 7.3
 set y_rail 12.4
-set x_spine -40.6
 set x_break 18.6
 
 # mirror row
@@ -166,6 +168,7 @@ foreach half {left right} x [list -$x_break $x_break] {
     }
     set bar [gatebar nfet $x $y_main 1 2 16 1]
 }
+# gate bars joined across the break
 rect li [expr {-$x_break + 8}] [expr {$y_main + 0.69}] [expr {$x_break - 8}] [expr {$y_main + 1.05}]
 set row_end [strip $x_break 2 16 16]
 dummy mirror_dummy_left nfet -$row_end $y_main 1 2 -1 $y_vss
@@ -179,7 +182,7 @@ foreach side {-1 1} {
 # substrate rail under the mirror row
 set rail_end [expr {$x_dummy + 0.2}]
 tap p [expr {-$rail_end + 0.2}] [expr {$y_vss - 0.085}] [expr {$rail_end - 0.2}] [expr {$y_vss + 0.085}]
-rect metal1 [expr {$x_spine - 0.25}] [expr {$y_vss - 0.4}] $rail_end [expr {$y_vss + 0.4}]
+rect metal1 -$rail_end [expr {$y_vss - 0.4}] $rail_end [expr {$y_vss + 0.4}]
 pin vss metal1 0 $y_vss 1.0 0.4
 
 # speed switches
@@ -227,9 +230,8 @@ set x_nmos_end [dummy vbn_dummy_right nfet [strip $x_pair 2 2 2] $y 1 2 1 $y_rai
 
 # substrate rail over the upper nmos
 set x_well [expr {$x_nmos_end + 1.29 + 0.9}]
-tap p [expr {$x_spine + 0.2}] [expr {$y_rail - 0.085}] [expr {$x_well - 1.0}] [expr {$y_rail + 0.085}]
-rect metal1 [expr {$x_spine - 0.25}] [expr {$y_rail - 0.4}] [expr {$x_well - 0.8}] [expr {$y_rail + 0.4}]
-vwire metal1 $x_spine $y_vss $y_rail 0.5
+tap p [expr {-$rail_end + 0.2}] [expr {$y_rail - 0.085}] [expr {$x_well - 1.0}] [expr {$y_rail + 0.085}]
+rect metal1 -$rail_end [expr {$y_rail - 0.4}] [expr {$x_well - 0.8}] [expr {$y_rail + 0.4}]
 
 # pmos cascode diode
 set x_vbpc [expr {$x_well + 0.5 + 8.29}]
@@ -278,30 +280,49 @@ tap n [expr {$x_well + 0.5}] [expr {$y_rail - 0.085}] [expr {$x_well_end - 0.5}]
 hwire metal1 [expr {$x_well + 0.3}] [expr {$x_well_end - 0.3}] $y_rail 0.8
 pin vdd metal1 [expr {($x_well + $x_well_end) / 2.0}] $y_rail 1.0 0.4
 
-# shield ties on the substrate rail
+# shield ties, and a metal4 strap that joins the two substrate rails
 foreach x {-30.0 30.0} {
     stack $x $y_vss
 }
+via1 -30.0 $y_rail
+via2 -30.0 $y_rail
+centred metal3 -30.0 $y_rail 0.25 0.25
+centred via3 -30.0 $y_rail 0.16 0.16
+vwire metal4 -30.0 $y_vss [expr {$y_rail + 0.3}] 0.6
 
-# light shield extent, 2 um past everything drawn so far
+# light shield extent, over all wiring and 2 um past every device and tap
+proc bounds {} {
+    set bounds [lmap value [select bbox] {expr {$value * 0.005}}]
+    select clear
+    return $bounds
+}
 select top cell
-lassign [lmap value [select bbox] {expr {$value * 0.005}}] cell_x1 cell_y1 cell_x2 cell_y2
-select clear
-set sheet_x1 [expr {floor(($cell_x1 - 2.0) * 10) / 10.0}]
-set sheet_y1 [expr {floor(($cell_y1 - 2.0) * 10) / 10.0}]
-set sheet_x2 [expr {ceil(($cell_x2 + 2.0) * 10) / 10.0}]
-set sheet_y2 [expr {ceil(($cell_y2 + 2.0) * 10) / 10.0}]
+lassign [bounds] sheet_x1 sheet_y1 sheet_x2 sheet_y2
+box values -1000um -1000um 1000um 1000um
+select area psd,nsd
+set boxes [list [bounds]]
+foreach name $devices {
+    select cell $name
+    lappend boxes [bounds]
+}
+foreach bounds $boxes {
+    lassign $bounds x1 y1 x2 y2
+    set sheet_x1 [expr {min($sheet_x1, $x1 - 2.0)}]
+    set sheet_y1 [expr {min($sheet_y1, $y1 - 2.0)}]
+    set sheet_x2 [expr {max($sheet_x2, $x2 + 2.0)}]
+    set sheet_y2 [expr {max($sheet_y2, $y2 + 2.0)}]
+}
+foreach corner {x1 y1} {
+    set sheet_$corner [expr {floor([set sheet_$corner] * 10) / 10.0}]
+}
+foreach corner {x2 y2} {
+    set sheet_$corner [expr {ceil([set sheet_$corner] * 10) / 10.0}]
+}
 
 # bias lines up to the top edge
 set x_load_riser [expr {$x_well_end + 1.5}]
-foreach {net x bottom} [list \
-    vbpc -7.5 vbpc \
-    vbnc -6.5 vbnc \
-    vbn -5.5 vbn \
-    vbp -4.5 vbp \
-    vbp_load $x_load_riser vbp_load \
-] {
-    set y_low [dict get $track $bottom]
+foreach {net x} [list vbpc -7.5 vbnc -6.5 vbn -5.5 vbp -4.5 vbp_load $x_load_riser] {
+    set y_low [dict get $track $net]
     vwire metal3 $x $y_low $sheet_y2 0.3
     foreach key [list $net ${net}_upper] {
         if {[dict exists $track $key]} {
