@@ -327,7 +327,7 @@ port_label phi2 metal2 [expr {$phi2_x - 0.16}] [expr {[track phi2] - 0.1}] [expr
 
 # light shield
 # metal5 on vss over the whole cell, at least 2 um past every diffusion and poly
-set shield_x [expr {[lindex $span(vss) 0] + 0.3}]
+set shield_x [expr {[lindex $span(vss) 0] + 1.2}]
 via2 $shield_x [track vss]
 via3 $shield_x [track vss]
 pad metal4 $shield_x [track vss] 0.6

@@ -191,7 +191,7 @@ set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set top_contact {viasrc -1 viadrn -1}
 
 # switch row
-set cursor 8.0
+set cursor -0.8
 set switches [row [list \
     [list Mdummy1 $pfet 4 2] \
     [list Mload1 $pfet 4 2] \
@@ -328,19 +328,23 @@ foreach net {phi1 phi2 phi3 load_off} {
 }
 
 # capacitor array
-# Columns of three units, C_sig (s) and C_dark (d). A unit's plate spans 4.58 um either side of
-# its origin, its top plate leaves on an m4 strip from -0.99 to -0.47 um, its bottom plate rises
-# on an m4 strip at the right edge, and a column ends 12.75 um from its middle unit.
-# The C_sig column to the right of the C_dark pair is mirrored, so that the m4 edge strips of x
-# and vss meet there and x never faces a sig top plate.
+# The array is drawn lying in a cell of its own and placed upright above the switch row, so that
+# the cell stays inside the 50 um readout strip. Columns of three units, C_sig (s), C_dark (d) and
+# vss dummies (v) at both ends. A unit's plate spans 4.58 um either side of its origin, its top
+# plate leaves on an m4 strip from -0.99 to -0.47 um, its bottom plate rises on an m4 strip at the
+# right edge, and a column ends 12.75 um from its middle unit. The C_sig column to the right of the
+# C_dark pair is mirrored, so that the m4 edge strips of x and vss meet there and x never faces a
+# sig top plate.
+load logpv_sample_hold_array -force
 set array_y 41.7
 set pitch 10.36
 set columns {}
-foreach kind {s d d s s d} mirrored {0 0 0 1 0 0} index {0 1 2 3 4 5} {
+set dummies {}
+foreach kind {v s d d s s d v} mirrored {0 0 0 0 1 0 0 0} index {-1 0 1 2 3 4 5 6} {
     set cx [expr {4.58 + $index * $pitch}]
-    place sky130_fd_pr__cap_mim_m3_1 C$index {w 7.3 l 7.3 ny 3} $cx $array_y
+    place sky130_fd_pr__cap_mim_m3_1 C[expr {$index + 1}] {w 7.3 l 7.3 ny 3} $cx $array_y
     if {$mirrored} {
-        select cell C$index
+        select cell C[expr {$index + 1}]
         sideways
         select clear
         set strip [list [expr {$cx + 0.47}] [expr {$cx + 0.99}]]
@@ -349,28 +353,41 @@ foreach kind {s d d s s d} mirrored {0 0 0 1 0 0} index {0 1 2 3 4 5} {
         set strip [list [expr {$cx - 0.99}] [expr {$cx - 0.47}]]
         set edge [list [expr {$cx + 4.06}] [expr {$cx + 4.58}]]
     }
-    lappend columns [list $kind $cx $strip $edge]
+    if {$kind ne "v"} {
+        lappend columns [list $kind $cx $strip $edge]
+    } else {
+        lappend dummies [list $kind $cx $strip $edge]
+    }
 }
 
 # The vss sheet is on m1, not m2, which halves its capacitance to x.
 set sheet_low [expr {$array_y - 14.0}]
-rect m1 -3.5 $sheet_low 61.2 [expr {$array_y + 12.9}]
+set sheet_left -14.0
+set sheet_right 72.5
+rect m1 $sheet_left $sheet_low $sheet_right [expr {$array_y + 12.9}]
 
 # The x bus must stay 1.34 um from the C_sig plates (capm.11).
 set sig_bus [expr {$array_y - 15.3}]
 set x_bus [expr {$array_y + 14.5}]
 set drk_bus [expr {$array_y + 16.2}]
-set drk_drop 62.0
-foreach column $columns {
+foreach column [concat $columns $dummies] {
     lassign $column kind cx strip
     lassign $strip strip_low strip_high
-    if {$kind eq "s"} {
+    if {$kind ne "d"} {
         rect m3 [expr {$cx - 4.58}] [expr {$array_y - 13.8}] [expr {$cx + 4.58}] [expr {$array_y - 12.7}]
         for {set x [expr {$cx - 4.0}]} {$x < $cx + 4.1} {set x [expr {$x + 1.0}]} {
             via2 $x [expr {$array_y - 13.3}]
             via1 $x [expr {$array_y - 13.3}]
         }
+    }
+    if {$kind eq "s"} {
         rect m4 $strip_low [expr {$sig_bus - 0.5}] $strip_high [expr {$array_y - 13.3}]
+    } elseif {$kind eq "v"} {
+        # a dummy's top plate joins its bottom plate below the column
+        set middle [expr {($strip_low + $strip_high) / 2}]
+        rect m4 $strip_low [expr {$array_y - 14.5}] $strip_high [expr {$array_y - 13.3}]
+        rect m3 [expr {$middle - 0.3}] [expr {$array_y - 14.5}] [expr {$middle + 0.3}] [expr {$array_y - 13.3}]
+        via3 $middle [expr {$array_y - 14.2}]
     } else {
         rect m3 [expr {$cx - 4.58}] [expr {$array_y + 12.7}] [expr {$cx + 4.58}] $x_bus
         rect m4 $strip_low [expr {$array_y + 13.3}] $strip_high [expr {$drk_bus + 0.5}]
@@ -380,7 +397,7 @@ set first_drk [lindex $columns 1 1]
 set last_drk [lindex $columns 5 1]
 hwire m4 $sig_bus [lindex $columns 0 2 0] [lindex $columns 4 2 1] 1.0
 hwire m3 $x_bus [expr {$first_drk - 4.58}] [expr {$last_drk + 4.58}] 1.0
-hwire m4 $drk_bus [lindex $columns 1 2 0] [expr {$drk_drop + 0.5}] 1.0
+hwire m4 $drk_bus [lindex $columns 1 2 0] [lindex $columns 5 2 1] 1.0
 
 # vss shields
 # m4 lines hang from the vss edge strips of the C_sig columns, under the C_dark pair above the
@@ -397,24 +414,45 @@ foreach {first last low high end} [list \
     }
 }
 
-# top plates to the switches
-set sig_drop [expr {([lindex $columns 3 2 0] + [lindex $columns 3 2 1]) / 2}]
+# vss tap for the sheet, at the far end of the array
+set tap_x [expr {$sheet_right - 1.0}]
+set tap_y [expr {$sheet_low + 0.6}]
+via1 $tap_x $tap_y
+via2 $tap_x $tap_y
+rect m3 [expr {$tap_x - 0.3}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.3}] [expr {$tap_y + 0.3}]
+
+# back in the cell, the array turned clockwise: child (x, y) lands on (array_x + y, array_top - x)
+load logpv_sample_hold
+set array_x -18.0
+set array_top 101.0
+box 0 0 0 0
+getcell logpv_sample_hold_array 90 child 0 0 parent ${array_x}um ${array_top}um
+proc upright {x y} {
+    global array_x array_top
+    return [list [expr {$array_x + $y}] [expr {$array_top - $x}]]
+}
+
+# top plates and x to the switches
+lassign [upright [lindex $columns 4 2 1] $sig_bus] sig_x sig_low
 set y [dict get $channel sig]
-vwire m4 $sig_drop $y $sig_bus 0.52
-via3 $sig_drop $y
-via2 $sig_drop $y
-land sig $y $sig_drop
+vwire m4 $sig_x $y [expr {$sig_low + 0.5}] 0.8
+via3 $sig_x $y
+via2 $sig_x $y
+land sig $y $sig_x
+lassign [upright [lindex $columns 5 2 1] $drk_bus] drk_drop drk_low
 set y [dict get $channel drk]
-vwire m4 $drk_drop $y $drk_bus 1.0
-hwire m4 $y [expr {[tcl::mathfunc::min {*}$drk_track] - 0.22}] $drk_drop
+vwire m4 $drk_drop [expr {$y - 0.15}] [expr {$drk_low + 0.5}] 1.0
+hwire m4 $y [expr {[tcl::mathfunc::min {*}$drk_track] - 0.22}] [expr {max($drk_drop + 0.5, [tcl::mathfunc::max {*}$drk_track] + 0.22)}]
+lassign [upright [expr {$last_drk + 4.0}] $x_bus] x_pin_x x_pin_y
+rect m3 [expr {$x_pin_x - 0.5}] [expr {$x_pin_y - 0.5}] [expr {$x_pin_x + 0.5}] [expr {$x_pin_y + 0.5}]
 
 # supplies
-set sheet_tap [expr {$sheet_low + 0.5}]
+lassign [upright $tap_x $tap_y] sheet_tap_x sheet_tap
 vwire m3 $vss_spine $logic_vss $sheet_tap 0.3
-foreach y [list $logic_vss $switch_vss $sheet_tap] {
+hwire m3 $sheet_tap $vss_spine $sheet_tap_x 0.6
+foreach y [list $logic_vss $switch_vss] {
     via2 $vss_spine $y
 }
-via1 $vss_spine $sheet_tap
 land vss $logic_vss $vss_spine
 land vss $switch_vss $vss_spine
 vwire m3 $vdd_spine $logic_vdd $switch_vdd 0.3
@@ -428,8 +466,16 @@ foreach y [list $logic_vdd $switch_vdd] {
 set shield_y 12.0
 via3 $vss_spine $shield_y
 rect m4 [expr {$vss_spine - 0.6}] [expr {$shield_y - 0.6}] [expr {$vss_spine + 0.6}] [expr {$shield_y + 0.6}]
+units microns
+select top cell
+lassign [select bbox] cell_left cell_bottom cell_right cell_top
+select clear
+set device_right -1e9
+dict for {name device} [dict merge $switches $logic] {
+    set device_right [expr {max($device_right, [dict get $device x] + [dict get $device half_width])}]
+}
 # the sheet goes first, since paint over a contact replaces it
-rect m5 -5.75 -0.22 62.5 58.4
+rect m5 $cell_left $cell_bottom [expr {max($cell_right, $device_right + 2.5)}] $cell_top
 rect via4 [expr {$vss_spine - 0.6}] [expr {$shield_y - 0.6}] [expr {$vss_spine + 0.6}] [expr {$shield_y + 0.6}]
 
 # tracks
@@ -442,7 +488,7 @@ dict for {key extent} $spans {
 # ports
 set y [dict get $channel col]
 pin col m2 [lindex [span col $y] 0] $y
-pin x m3 [expr {$last_drk + 4.0}] $x_bus
+pin x m3 $x_pin_x $x_pin_y
 foreach net {phi1 phi2 phi3} {
     set y [dict get $input $net]
     pin $net m2 [lindex [span $net $y] 0] $y
