@@ -34,9 +34,28 @@ proc via1 {x y} {
 }
 
 proc via2 {x y} {
-    centred metal2 $x $y 0.14 0.185
-    centred metal3 $x $y 0.2 0.2
+    centred metal2 $x $y 0.19 0.19
+    centred metal3 $x $y 0.25 0.25
     centred via2 $x $y 0.14 0.14
+}
+
+proc via3 {x y} {
+    centred metal3 $x $y 0.25 0.25
+    centred metal4 $x $y 0.25 0.25
+    centred via3 $x $y 0.16 0.16
+}
+
+# Magic draws via4 with its metal4 surround, so 1.2 um gives one 0.8 um cut
+proc via4 {x y} {
+    centred metal4 $x $y 0.6 0.6
+    centred via4 $x $y 0.6 0.6
+}
+
+# li gate bar up to metal3
+proc gate_stack {x y} {
+    mcon $x $y
+    via1 $x $y
+    via2 $x $y
 }
 
 # tap with its contact stack
@@ -80,15 +99,24 @@ proc finger {x l nf k} {
     return [expr {$x + ($k - ($nf - 1) / 2.0) * [pitch $l]}]
 }
 
-# li bar over the gate contacts on one side (1 top, -1 bottom). The generator puts
-# them 0.19 um (nfet) or 0.235 um (pfet) past the diffusion, and the bar grows away
-# from the row to keep li spacing to the source/drain strips.
-proc gatebar {type x y w l nf side} {
-    set near [expr {$w / 2.0 + ($type eq "pfet" ? 0.235 : 0.19)}]
-    set x1 [expr {[finger $x $l $nf 0] - $l / 2.0}]
-    set x2 [expr {[finger $x $l $nf [expr {$nf - 1}]] + $l / 2.0}]
+# Gate contacts sit 0.19 um (nfet) or 0.235 um (pfet) past the diffusion, and the li
+# bar over them grows away from the row to keep li spacing to the source/drain strips.
+proc contact_edge {type w} {
+    return [expr {$w / 2.0 + ($type eq "pfet" ? 0.235 : 0.19)}]
+}
+
+# li bar over the gate contacts from x1 to x2 on one side (1 top, -1 bottom);
+# returns the height of the contact centres
+proc gatebar {type y w x1 x2 side} {
+    set near [contact_edge $type $w]
     rect li $x1 [expr {$y + $side * $near}] $x2 [expr {$y + $side * ($near + 0.36)}]
     return [expr {$y + $side * ($near + 0.085)}]
+}
+
+proc row_gatebar {type x y w l nf side} {
+    set x1 [expr {[finger $x $l $nf 0] - $l / 2.0}]
+    set x2 [expr {[finger $x $l $nf [expr {$nf - 1}]] + $l / 2.0}]
+    return [gatebar $type $y $w $x1 $x2 $side]
 }
 
 # LVS drops a dummy only when gate, source and drain share one net, so each dummy
@@ -100,183 +128,336 @@ proc dummy {name type x_end y w l direction rails} {
     set reach [expr {$w / 2.0 + 0.45}]
     rect metal1 [expr {$x - $half - 0.115}] [tcl::mathfunc::min [expr {$y - $reach}] {*}$rails] \
         [expr {$x + $half + 0.115}] [tcl::mathfunc::max [expr {$y + $reach}] {*}$rails]
+    return $x
 }
 
-# rows, bottom up
-set y_vss 0.5
-set y_tail 2.0
-set y_tail_bus 3.4
-set y_substrate 4.15
-set y_mirror 7.0
-set y_gate 10.1
-set y_lowp 10.9
-set y_lown 11.7
-set y_stack 17.9
-set y_input 19.4
-set y_cascode 29.4
-set y_fold 38.4
-set y_foldp [expr {$y_fold - 2.45}]
-set y_foldn [expr {$y_fold - 1.65}]
-set y_vdd [expr {$y_fold + 1.45}]
-set x_stack 6.0
-set fold_end [strip 0 2 54 54]
-set tail_end [strip 0 2 25 25]
-set rail_end [expr {$tail_end + 3.0}]
+# metal2 buses, drawn last over the span of the vias that land on them
+set buses [dict create]
 
-# tail row
-device tail nfet 0 $y_tail {w 1 l 2 nf 25}
-dummy tail_left nfet -$tail_end $y_tail 1 2 -1 [list $y_vss $y_substrate]
-dummy tail_right nfet $tail_end $y_tail 1 2 1 [list $y_vss $y_substrate]
-for {set j 0} {$j <= 25} {incr j} {
-    set x [strip 0 2 25 $j]
-    if {$j % 2 == 0} {
-        vwire metal1 $x $y_vss $y_tail 0.23
+proc land {y x} {
+    global buses
+    if {[dict exists $buses $y]} {
+        lassign [dict get $buses $y] low high
+        dict set buses $y [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     } else {
-        vwire metal1 $x $y_tail $y_tail_bus 0.23
-        via1 $x $y_tail_bus
+        dict set buses $y [list $x $x]
     }
 }
-hwire metal2 [strip 0 2 25 1] $tail_end $y_tail_bus 0.4
-set bar [gatebar nfet 0 $y_tail 1 2 25 -1]
-mcon 0 $bar
-pin vbn metal1 0 $bar 0.3 0.115
+
+proc tie {x y_from y_bus} {
+    vwire metal1 $x $y_from $y_bus 0.23
+    via1 $x $y_bus
+    land $y_bus $x
+}
+
+# A fold-source row has its drains on the even strips, foldp and foldn in turn from
+# the row end named first, so both nets see the same gradient. foldn leaves on the
+# gate side, foldp and vdd on the other.
+proc fold_row {name y nf first side foldp_bus foldn_bus vdd_rail} {
+    device $name pfet 0 $y [list w 1 l 2 nf $nf]
+    set end [strip 0 2 $nf $nf]
+    dummy ${name}_left pfet -$end $y 1 2 -1 $vdd_rail
+    dummy ${name}_right pfet $end $y 1 2 1 $vdd_rail
+    set other [expr {$first eq "foldp" ? "foldn" : "foldp"}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [strip 0 2 $nf $j]
+        if {$j % 2} {
+            vwire metal1 $x $y $vdd_rail 0.23
+        } elseif {($j / 2) % 2 == 0} {
+            tie $x $y [set ${first}_bus]
+        } else {
+            tie $x $y [set ${other}_bus]
+        }
+    }
+    return [row_gatebar pfet 0 $y 1 2 $nf $side]
+}
+
+# tail row: drains on the even strips to the tail bus on the gate side, sources to vss
+proc tail_row {name y nf side tail_bus vss_rail} {
+    device $name nfet 0 $y [list w 1 l 2 nf $nf]
+    set end [strip 0 2 $nf $nf]
+    dummy ${name}_left nfet -$end $y 1 2 -1 $vss_rail
+    dummy ${name}_right nfet $end $y 1 2 1 $vss_rail
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [strip 0 2 $nf $j]
+        if {$j % 2} {
+            vwire metal1 $x $y $vss_rail 0.23
+        } else {
+            tie $x $y $tail_bus
+        }
+    }
+    return [row_gatebar nfet 0 $y 1 2 $nf $side]
+}
+
+# cascodes and stacks: two-finger islands A B B A, the drain in the middle
+set island_pitch 3.0
+set islands [list -1.5 -0.5 0.5 1.5]
+set island_kind {a b b a}
+
+proc island_row {prefix type y names} {
+    global island_pitch islands
+    foreach name $names offset $islands {
+        device ${prefix}_$name $type [expr {$offset * $island_pitch}] $y {w 5 l 0.5 nf 2}
+    }
+}
+
+proc island_x {index} {
+    global island_pitch islands
+    return [expr {[lindex $islands $index] * $island_pitch}]
+}
+
+# rows, top down
+set y_input 0.0
+set y_top_rail 4.55
+set y_fold1 -5.8
+set y_rail_a [expr {$y_fold1 + 2.3}]
+set y_fold2 [expr {$y_fold1 - 2.83}]
+set y_rail_m [expr {$y_fold2 - 2.2}]
+set y_fold3 [expr {$y_fold2 - 4.4}]
+set y_fold4 [expr {$y_fold3 - 2.83}]
+set y_rail_b [expr {$y_fold4 - 2.2}]
+set y_cascode [expr {$y_fold4 - 6.8}]
+set y_stack [expr {$y_cascode - 7.4}]
+set y_mirror [expr {$y_stack - 5.2}]
+set y_rail_1 [expr {$y_mirror - 2.3}]
+set y_tail1 [expr {$y_mirror - 4.0}]
+set y_tail2 [expr {$y_tail1 - 2.6}]
+set y_rail_0 [expr {$y_tail2 - 1.45}]
+
+# buses
+set y_foldp1 [expr {$y_fold1 + 1.3}]
+set y_foldn12 [expr {$y_fold1 - 1.415}]
+set y_foldp2 [expr {$y_fold2 - 1.3}]
+set y_foldp3 [expr {$y_fold3 + 1.3}]
+set y_foldn34 [expr {$y_fold3 - 1.415}]
+set y_foldp4 [expr {$y_fold4 - 1.3}]
+set y_foldp_cascode [expr {$y_fold4 - 3.1}]
+set y_foldn_cascode [expr {$y_fold4 - 3.8}]
+set y_out [expr {$y_cascode - 3.4}]
+set y_mirror_line [expr {$y_cascode - 4.0}]
+set y_lown [expr {$y_stack - 3.1}]
+set y_lowp [expr {$y_stack - 3.7}]
+set y_tail_bus [expr {$y_tail1 - 1.35}]
+
+# vertical lines: fold risers and bias lines on metal3, tail and out on metal4
+set x_foldp -3.435
+set x_foldn 3.435
+set x_vbp -8.015
+set x_vbpc [expr {-$island_pitch}]
+set x_vbnc $island_pitch
+set x_mirror -1.145
+set x_vbn 6.87
+set x_tail -6.87
+set x_out 5.725
+
+# cell edges
+set x_side 19.6
+set x_well 20.1
+set x_edge 21.9
+set y_top [expr {$y_top_rail + 2.25}]
+set y_bottom [expr {$y_rail_0 - 2.25}]
+
+# input pair, A B B A: inp on the outer fingers, inn on the inner ones
+device input nfet 0 $y_input {w 5 l 0.5 nf 4}
+foreach side {left right} direction {-1 1} j {0 4} {
+    dummy input_$side nfet [strip 0 0.5 4 $j] $y_input 5 0.5 $direction $y_top_rail
+}
+set y_input_tail [expr {$y_input + 1.5}]
+set y_input_foldp [expr {$y_input - 1.0}]
+set y_input_foldn [expr {$y_input - 2.0}]
+foreach j {1 3} {
+    via1 [strip 0 0.5 4 $j] $y_input_tail
+}
+hwire metal2 [expr {$x_tail - 0.19}] [expr {[strip 0 0.5 4 3] + 0.13}] $y_input_tail 0.3
+via2 $x_tail $y_input_tail
+via3 $x_tail $y_input_tail
+foreach j {0 4} {
+    via1 [strip 0 0.5 4 $j] $y_input_foldp
+}
+hwire metal2 [expr {$x_foldp - 0.19}] [expr {[strip 0 0.5 4 4] + 0.13}] $y_input_foldp 0.3
+via2 $x_foldp $y_input_foldp
+via1 [strip 0 0.5 4 2] $y_input_foldn
+hwire metal2 -0.13 [expr {$x_foldn + 0.19}] $y_input_foldn 0.3
+via2 $x_foldn $y_input_foldn
+
+# input gates, both on the top contacts
+set y_gate [expr {$y_input + [contact_edge nfet 5] + 0.085}]
+gatebar nfet $y_input 5 [expr {[finger 0 0.5 4 1] - 0.25}] [expr {[finger 0 0.5 4 2] + 0.25}] 1
+mcon 0 $y_gate
+set y_inn_via [expr {$y_gate + 0.3}]
+vwire metal1 0 $y_gate $y_inn_via 0.26
+via1 0 $y_inn_via
+vwire metal2 0 $y_inn_via $y_top 0.3
+set y_inp_bar [expr {$y_input + 3.75}]
+foreach k {0 3} {
+    set x [finger 0 0.5 4 $k]
+    mcon $x $y_gate
+    vwire metal1 $x $y_gate $y_inp_bar 0.23
+}
+hwire metal1 [expr {[finger 0 0.5 4 0] - 0.115}] [expr {[finger 0 0.5 4 3] + 0.115}] $y_inp_bar 0.3
+set x_inp [finger 0 0.5 4 0]
+via1 $x_inp $y_inp_bar
+vwire metal2 $x_inp $y_inp_bar $y_top 0.3
+
+# fold sources, four rows
+set vbp_bars {}
+lappend vbp_bars [fold_row fold1 $y_fold1 12 foldp -1 $y_foldp1 $y_foldn12 $y_rail_a]
+lappend vbp_bars [fold_row fold2 $y_fold2 14 foldp 1 $y_foldp2 $y_foldn12 $y_rail_m]
+lappend vbp_bars [fold_row fold3 $y_fold3 14 foldn -1 $y_foldp3 $y_foldn34 $y_rail_m]
+lappend vbp_bars [fold_row fold4 $y_fold4 14 foldp 1 $y_foldp4 $y_foldn34 $y_rail_b]
+foreach y $vbp_bars {
+    gate_stack $x_vbp $y
+}
+
+# fold risers
+foreach y [list $y_foldp1 $y_foldp2 $y_foldp3 $y_foldp4 $y_foldp_cascode] {
+    via2 $x_foldp $y
+    land $y $x_foldp
+}
+vwire metal3 $x_foldp $y_foldp_cascode $y_input_foldp 0.4
+foreach y [list $y_foldn12 $y_foldn34 $y_foldn_cascode] {
+    via2 $x_foldn $y
+    land $y $x_foldn
+}
+vwire metal3 $x_foldn $y_foldn_cascode $y_input_foldn 0.4
+
+# vdd rails and the n-well
+foreach y [list $y_rail_a $y_rail_m $y_rail_b] {
+    tap n [expr {-$x_side + 0.085}] [expr {$y - 0.085}] [expr {$x_side - 0.085}] [expr {$y + 0.085}]
+    hwire metal1 -$x_edge $x_edge $y 0.5
+}
+foreach x [list -$x_side $x_side] {
+    tap n [expr {$x - 0.085}] [expr {$y_rail_b - 0.085}] [expr {$x + 0.085}] [expr {$y_rail_a + 0.085}]
+    vwire metal1 $x $y_rail_b $y_rail_a 0.5
+}
+rect nwell -$x_well [expr {$y_cascode - 3.2}] $x_well [expr {$y_rail_a + 0.4}]
+
+# cascodes
+island_row cascode pfet $y_cascode {p_left n_left n_right p_right}
+set cascode_end [expr {[island_x 3] + [pitch 0.5]}]
+foreach side {left right} direction {-1 1} {
+    dummy cascode_$side pfet [expr {$direction * $cascode_end}] $y_cascode 5 0.5 $direction $y_rail_b
+}
+foreach index {0 1 2 3} kind $island_kind {
+    set x [island_x $index]
+    foreach dx {-0.79 0.79} {
+        if {$kind eq "a"} {
+            tie [expr {$x + $dx}] $y_cascode $y_foldp_cascode
+        } else {
+            tie [expr {$x + $dx}] $y_cascode $y_foldn_cascode
+        }
+    }
+}
+set y_vbpc [gatebar pfet $y_cascode 5 [expr {[island_x 0] - 0.645}] [expr {[island_x 3] + 0.645}] -1]
+gate_stack $x_vbpc $y_vbpc
+vwire metal3 $x_vbpc $y_bottom $y_vbpc 0.4
+
+# stacks
+island_row stack nfet $y_stack {p_left n_left n_right p_right}
+foreach side {left right} direction {-1 1} {
+    set x [dummy stack_$side nfet [expr {$direction * $cascode_end}] $y_stack 5 0.5 $direction {}]
+    hwire metal1 $x [expr {$direction * 11.0}] $y_stack 0.5
+}
+foreach index {0 1 2 3} kind $island_kind {
+    set x [island_x $index]
+    foreach dx {-0.79 0.79} {
+        if {$kind eq "a"} {
+            tie [expr {$x + $dx}] $y_stack $y_lowp
+        } else {
+            tie [expr {$x + $dx}] $y_stack $y_lown
+        }
+    }
+}
+set y_vbnc [gatebar nfet $y_stack 5 [expr {[island_x 0] - 0.645}] [expr {[island_x 3] + 0.645}] 1]
+gate_stack $x_vbnc $y_vbnc
+vwire metal3 $x_vbnc $y_bottom $y_vbnc 0.4
+
+# cascode drains down to the stack drains: mirror on the outer islands, out on the inner
+foreach index {0 1 2 3} kind $island_kind {
+    set x [island_x $index]
+    vwire metal1 $x $y_stack $y_cascode 0.23
+    if {$kind eq "a"} {
+        via1 $x $y_mirror_line
+    } else {
+        via1 $x $y_out
+    }
+}
+hwire metal2 [expr {[island_x 0] - 0.13}] [expr {[island_x 3] + 0.13}] $y_mirror_line 0.3
+hwire metal2 [expr {[island_x 1] - 0.13}] [expr {$x_out + 0.19}] $y_out 0.3
+via2 $x_out $y_out
+via3 $x_out $y_out
+vwire metal4 $x_out $y_out $y_top 0.4
+via2 $x_mirror $y_mirror_line
+
+# bottom mirror, A B B A A B B A on shared vss strips
+device mirror nfet 0 $y_mirror {w 2 l 2 nf 8}
+foreach side {left right} direction {-1 1} j {0 8} {
+    dummy mirror_$side nfet [strip 0 2 8 $j] $y_mirror 2 2 $direction [list $y_rail_1 $y_stack]
+}
+for {set j 0} {$j <= 8} {incr j} {
+    set x [strip 0 2 8 $j]
+    if {$j % 2} {
+        vwire metal1 $x $y_mirror $y_rail_1 0.23
+    } elseif {$j % 4 == 0} {
+        tie $x $y_mirror $y_lowp
+    } else {
+        tie $x $y_mirror $y_lown
+    }
+}
+set y_mirror_gate [row_gatebar nfet 0 $y_mirror 2 2 8 -1]
+gate_stack $x_mirror $y_mirror_gate
+vwire metal3 $x_mirror $y_mirror_gate $y_mirror_line 0.4
+
+# tail, two rows on one bus
+set y_vbn [tail_row tail1 $y_tail1 13 -1 $y_tail_bus $y_rail_1]
+set y_vbn_low [tail_row tail2 $y_tail2 12 1 $y_tail_bus $y_rail_0]
+gate_stack $x_vbn $y_vbn
+mcon $x_vbn $y_vbn_low
+vwire metal1 $x_vbn $y_vbn_low $y_vbn 0.26
+vwire metal3 $x_vbn $y_bottom $y_vbn 0.4
+via2 $x_tail $y_tail_bus
+via3 $x_tail $y_tail_bus
+land $y_tail_bus $x_tail
+vwire metal4 $x_tail $y_tail_bus $y_input_tail 0.4
+
+# vbp down to the bottom edge
+vwire metal3 $x_vbp $y_bottom [lindex $vbp_bars 0] 0.4
 
 # substrate rails
-foreach y [list $y_vss $y_substrate] {
-    tap p [expr {-$rail_end + 0.2}] [expr {$y - 0.085}] [expr {$rail_end - 0.2}] [expr {$y + 0.085}]
+foreach y [list $y_top_rail $y_rail_1 $y_rail_0] {
+    tap p [expr {-$x_side + 0.085}] [expr {$y - 0.085}] [expr {$x_side - 0.085}] [expr {$y + 0.085}]
+    hwire metal1 -$x_edge $x_edge $y 0.5
 }
-pin vss metal1 0 $y_vss $rail_end 0.4
-hwire metal1 -$rail_end $rail_end $y_substrate 0.5
 
-# bottom mirror, A B B A
-device mirror nfet 0 $y_mirror {w 4 l 2 nf 4}
-dummy mirror_left nfet [strip 0 2 4 0] $y_mirror 4 2 -1 $y_substrate
-dummy mirror_right nfet [strip 0 2 4 4] $y_mirror 4 2 1 $y_substrate
-foreach j {1 3} {
-    vwire metal1 [strip 0 2 4 $j] $y_substrate $y_mirror 0.23
+dict for {y span} $buses {
+    lassign $span low high
+    hwire metal2 [expr {$low - 0.13}] [expr {$high + 0.13}] $y 0.4
 }
-foreach j {0 4} {
-    vwire metal1 [strip 0 2 4 $j] $y_mirror $y_lowp 0.23
-    via1 [strip 0 2 4 $j] $y_lowp
-}
-vwire metal1 0 $y_mirror $y_lown 0.23
-via1 0 $y_lown
-set bar [gatebar nfet 0 $y_mirror 4 2 4 1]
-set x_gate [finger 0 2 4 0]
-mcon $x_gate $bar
-vwire metal1 $x_gate $bar $y_gate 0.26
-via1 $x_gate $y_gate
 
-# nmos stack
-device stackp nfet -$x_stack $y_stack {w 10 l 0.5 nf 2}
-device stackn nfet $x_stack $y_stack {w 10 l 0.5 nf 2}
-vwire metal1 -$x_stack $y_stack $y_lowp 0.23
-via1 -$x_stack $y_lowp
-hwire metal2 -$x_stack [strip 0 2 4 4] $y_lowp 0.4
-vwire metal1 $x_stack $y_stack $y_lown 0.23
-via1 $x_stack $y_lown
-hwire metal2 0 $x_stack $y_lown 0.4
-set bar [gatebar nfet -$x_stack $y_stack 10 0.5 2 -1]
-gatebar nfet $x_stack $y_stack 10 0.5 2 -1
-rect li [expr {-$x_stack + 0.645}] [expr {$bar - 0.275}] [expr {$x_stack - 0.645}] [expr {$bar + 0.085}]
-mcon -4.0 $bar
-pin vbnc metal1 -4.0 $bar 0.25 0.115
-set x_inner [strip -$x_stack 0.5 2 2]
-vwire metal1 $x_inner $y_stack $y_gate 0.23
-via1 $x_inner $y_gate
-hwire metal2 $x_inner $x_gate $y_gate 0.4
-
-# input pair, A B B A
-device input nfet 0 $y_input {w 5 l 0.5 nf 4 viagate 100}
-dummy input_left nfet [strip 0 0.5 4 0] $y_input 5 0.5 -1 {}
-dummy input_right nfet [strip 0 0.5 4 4] $y_input 5 0.5 1 {}
-foreach side {-1 1} {
-    vwire metal1 [expr {$side * [strip 0 2 4 3]}] $y_mirror [expr {$y_input - 2.5}] 0.23
-}
-set pad_low [expr {$y_input - 2.5 - 0.275}]
-set pad_high [expr {$y_input + 2.5 + 0.275}]
-pin inn metal1 0 $pad_low 0.625 0.115
-foreach k {0 3} {
-    rect metal1 [expr {[finger 0 0.5 4 $k] - 0.23}] [expr {$pad_high - 0.115}] \
-        [expr {[finger 0 0.5 4 $k] + 0.23}] [expr {$pad_high + 0.525}]
-}
-pin inp metal1 0 [expr {$pad_high + 0.4}] [finger 0 0.5 4 3] 0.125
-set y_foldp_bar [expr {$y_input + 1.2}]
-set y_tail_bar [expr {$y_input - 1.2}]
-foreach j {0 4} {via1 [strip 0 0.5 4 $j] $y_foldp_bar}
-foreach j {1 3} {via1 [strip 0 0.5 4 $j] $y_tail_bar}
-via1 0 $y_input
-hwire metal2 [strip 0 0.5 4 0] [strip 0 0.5 4 4] $y_foldp_bar 0.4
-hwire metal2 [strip 0 0.5 4 1] [strip 0 0.5 4 3] $y_tail_bar 0.4
-hwire metal2 0 0.8 $y_input 0.3
-via2 -0.8 $y_foldp_bar
-via2 0.8 $y_input
-via2 0 $y_tail_bar
-via2 0 $y_tail_bus
-vwire metal3 0 $y_tail_bus $y_tail_bar 0.4
-
-# pmos cascodes
-device cascodep pfet -$x_stack $y_cascode {w 10 l 0.5 nf 2}
-device cascoden pfet $x_stack $y_cascode {w 10 l 0.5 nf 2}
-set y_join [expr {$y_cascode - 5.775}]
-foreach x [list -$x_stack $x_stack] {
-    foreach j {0 2} {
-        vwire metal1 [strip $x 0.5 2 $j] $y_stack $y_cascode 0.23
-    }
-    hwire metal1 [expr {[strip $x 0.5 2 0] - 0.115}] [expr {[strip $x 0.5 2 2] + 0.115}] $y_join 0.35
-}
-pin out metal1 $x_stack $y_join 0.905 0.175
-set bar [gatebar pfet -$x_stack $y_cascode 10 0.5 2 1]
-gatebar pfet $x_stack $y_cascode 10 0.5 2 1
-rect li [expr {-$x_stack + 0.645}] [expr {$bar - 0.085}] [expr {$x_stack - 0.645}] [expr {$bar + 0.275}]
-mcon -3.5 $bar
-pin vbpc metal1 -3.5 $bar 0.25 0.115
-
-# fold sources, interleaved
-device fold pfet 0 $y_fold {w 1 l 2 nf 54}
-dummy fold_left pfet -$fold_end $y_fold 1 2 -1 $y_vdd
-dummy fold_right pfet $fold_end $y_fold 1 2 1 $y_vdd
-tap n [expr {-$fold_end - 2.8}] [expr {$y_vdd - 0.085}] [expr {$fold_end + 2.8}] [expr {$y_vdd + 0.085}]
-pin vdd metal1 0 $y_vdd [expr {$fold_end + 3.0}] 0.35
-for {set j 0} {$j <= 54} {incr j} {
-    set x [strip 0 2 54 $j]
-    if {$j % 2} {
-        vwire metal1 $x $y_fold $y_vdd 0.23
-    } elseif {$j % 4 == 0} {
-        vwire metal1 $x $y_fold $y_foldp 0.23
-        via1 $x $y_foldp
-    } else {
-        vwire metal1 $x $y_fold $y_foldn 0.23
-        via1 $x $y_foldn
+# light shield
+# metal5 on vss over the whole cell, tied at every substrate rail
+foreach y [list $y_top_rail $y_rail_1 $y_rail_0] {
+    foreach x {-12.0 12.0} {
+        via1 $x $y
+        via2 $x $y
+        via3 $x $y
+        via4 $x $y
     }
 }
-hwire metal2 -$fold_end $fold_end $y_foldp 0.4
-hwire metal2 -$fold_end $fold_end $y_foldn 0.4
-set bar [gatebar pfet 0 $y_fold 1 2 54 -1]
-mcon [finger 0 2 54 26] $bar
-pin vbp metal1 [finger 0 2 54 26] $bar 0.3 0.115
+rect metal5 -$x_edge $y_bottom $x_edge $y_top
 
-# fold nodes
-vwire metal1 -$x_stack $y_cascode $y_foldp 0.23
-via1 -$x_stack $y_foldp
-vwire metal1 $x_stack $y_cascode $y_foldn 0.23
-via1 $x_stack $y_foldn
-via2 -0.8 $y_foldp
-via2 0.8 $y_foldn
-vwire metal3 -0.8 $y_foldp_bar $y_foldp 0.4
-vwire metal3 0.8 $y_input $y_foldn 0.4
-
-# ties beside stack and cascodes
-foreach side {-1 1} {
-    set x [strip 0 2 54 [expr {27 + 4 * $side}]]
-    tap p [expr {$x - 0.085}] [expr {$y_stack - 4}] [expr {$x + 0.085}] [expr {$y_stack + 4}]
-    vwire metal1 $x $y_substrate [expr {$y_stack + 4}] 0.23
-    tap n [expr {$x - 0.085}] [expr {$y_cascode - 4}] [expr {$x + 0.085}] [expr {$y_cascode + 4}]
-    vwire metal1 $x [expr {$y_cascode - 4}] $y_fold 0.23
-}
-set x_well [expr {[strip 0 2 54 31] + 0.6}]
-rect nwell [expr {-$fold_end - 3.7}] [expr {$y_fold - 1.2}] [expr {$fold_end + 3.7}] [expr {$y_vdd + 0.5}]
-rect nwell -$x_well [expr {$y_cascode - 5.5}] $x_well [expr {$y_fold - 1.2}]
+# ports
+set pin_y [expr {$y_top - 0.15}]
+pin inp metal2 $x_inp $pin_y 0.15 0.15
+pin inn metal2 0 $pin_y 0.15 0.15
+pin out metal4 $x_out $pin_y 0.2 0.15
+set pin_y [expr {$y_bottom + 0.15}]
+pin vbn metal3 $x_vbn $pin_y 0.2 0.15
+pin vbp metal3 $x_vbp $pin_y 0.2 0.15
+pin vbpc metal3 $x_vbpc $pin_y 0.2 0.15
+pin vbnc metal3 $x_vbnc $pin_y 0.2 0.15
+pin vdd metal1 [expr {-$x_edge + 0.25}] $y_rail_a 0.25 0.25
+pin vss metal1 [expr {-$x_edge + 0.25}] $y_rail_0 0.25 0.25
 
 gds write logpv_ota
 quit -noprompt
