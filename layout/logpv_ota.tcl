@@ -105,7 +105,7 @@ proc contact_edge {type w} {
     return [expr {$w / 2.0 + ($type eq "pfet" ? 0.235 : 0.19)}]
 }
 
-# li bar over the gate contacts from x1 to x2 on one side (1 top, -1 bottom);
+# li bar over the gate contacts from x1 to x2 on one side (1 top, -1 bottom), which
 # returns the height of the contact centres
 proc gatebar {type y w x1 x2 side} {
     set near [contact_edge $type $w]
@@ -172,7 +172,7 @@ proc fold_row {name y nf first side foldp_bus foldn_bus vdd_rail} {
     return [row_gatebar pfet 0 $y 1 2 $nf $side]
 }
 
-# tail row: drains on the even strips to the tail bus on the gate side, sources to vss
+# tail row with its drains on the even strips, down to the tail bus on the gate side
 proc tail_row {name y nf side tail_bus vss_rail} {
     device $name nfet 0 $y [list w 1 l 2 nf $nf]
     set end [strip 0 2 $nf $nf]
@@ -189,7 +189,7 @@ proc tail_row {name y nf side tail_bus vss_rail} {
     return [row_gatebar nfet 0 $y 1 2 $nf $side]
 }
 
-# cascodes and stacks: two-finger islands A B B A, the drain in the middle
+# cascode and stack islands of two fingers, A B B A, each with its drain in the middle
 set island_pitch 3.0
 set islands [list -1.5 -0.5 0.5 1.5]
 set island_kind {a b b a}
@@ -239,7 +239,7 @@ set y_lown [expr {$y_stack - 3.1}]
 set y_lowp [expr {$y_stack - 3.7}]
 set y_tail_bus [expr {$y_tail1 - 1.35}]
 
-# vertical lines: fold risers and bias lines on metal3, tail and out on metal4
+# fold risers and bias lines run on metal3, tail and out on metal4
 set x_foldp -3.435
 set x_foldn 3.435
 set x_vbp -8.015
@@ -257,7 +257,7 @@ set x_edge 21.9
 set y_top [expr {$y_top_rail + 2.25}]
 set y_bottom [expr {$y_rail_0 - 2.25}]
 
-# input pair, A B B A: inp on the outer fingers, inn on the inner ones
+# input pair A B B A, with inp on the outer fingers and inn on the inner ones
 device input nfet 0 $y_input {w 5 l 0.5 nf 4}
 foreach side {left right} direction {-1 1} j {0 4} {
     dummy input_$side nfet [strip 0 0.5 4 $j] $y_input 5 0.5 $direction $y_top_rail
@@ -353,6 +353,8 @@ gate_stack $x_vbpc $y_vbpc
 vwire metal3 $x_vbpc $y_bottom $y_vbpc 0.4
 
 # stacks
+# The stack dummies have no vss rail of their own, so a metal1 arm joins each one to
+# the mirror dummy below, whose cover runs up from the rail to the stack row.
 island_row stack nfet $y_stack {p_left n_left n_right p_right}
 foreach side {left right} direction {-1 1} {
     set x [dummy stack_$side nfet [expr {$direction * $cascode_end}] $y_stack 5 0.5 $direction {}]
@@ -372,7 +374,7 @@ set y_vbnc [gatebar nfet $y_stack 5 [expr {[island_x 0] - 0.645}] [expr {[island
 gate_stack $x_vbnc $y_vbnc
 vwire metal3 $x_vbnc $y_bottom $y_vbnc 0.4
 
-# cascode drains down to the stack drains: mirror on the outer islands, out on the inner
+# cascode drains down to the stack drains, mirror on the outer islands and out on the inner ones
 foreach index {0 1 2 3} kind $island_kind {
     set x [island_x $index]
     vwire metal1 $x $y_stack $y_cascode 0.23
@@ -447,6 +449,8 @@ foreach y [list $y_top_rail $y_rail_1 $y_rail_0] {
 rect metal5 -$x_edge $y_bottom $x_edge $y_top
 
 # ports
+# inp, inn and out leave on the top edge, which faces logpv_fpn in the readout strip,
+# and the bias inputs on the bottom edge. The supply rails reach both side edges.
 set pin_y [expr {$y_top - 0.15}]
 pin inp metal2 $x_inp $pin_y 0.15 0.15
 pin inn metal2 0 $pin_y 0.15 0.15
