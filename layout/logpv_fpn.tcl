@@ -293,6 +293,33 @@ centre Cf $cap_x $cap_y
 rect metal3 [expr {$cap_x - 0.6}] [expr {$cap_y - 8.3}] [expr {$cap_x + 0.6}] [expr {$cap_y + 8.3}]
 rect metal4 [expr {$cap_x - 9.365}] [expr {$cap_y - 9.4}] [expr {$cap_x + 7.905}] [expr {$cap_y - 8.6}]
 
+# dummy units round C_f, a column on its left and a row above, with both plates on vss;
+# the right side is the strip's edge and the bottom holds the x and f risers
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cf_dummy_left {*}[dict merge \
+    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 7.3 l 7.3 nx 1 ny 2 bconnect 0}]
+centre Cf_dummy_left [expr {$cap_x - 15.54}] $cap_y
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 Cf_dummy_top {*}[dict merge \
+    [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] {w 7.3 l 7.3 nx 3 ny 1 bconnect 0}]
+centre Cf_dummy_top [expr {$cap_x - 5.18}] [expr {$cap_y + 13.35}]
+
+# each dummy's top plate bridged to its edge strip, and its bottom plate down to the vss sheet
+set dummy_units {}
+foreach bottom [list [expr {$cap_y - 8.3}] [expr {$cap_y + 0.6}]] {
+    lappend dummy_units [list [expr {$cap_x - 20.12}] $bottom]
+}
+foreach column {0 1 2} {
+    lappend dummy_units [list [expr {$cap_x - 20.12 + 10.36 * $column}] [expr {$cap_y + 9.5}]]
+}
+foreach unit $dummy_units {
+    lassign $unit left bottom
+    rect metal4 [expr {$left + 7.0}] [expr {$bottom + 3.3}] [expr {$left + 8.8}] [expr {$bottom + 4.3}]
+    via2 [expr {$left + 8.2}] [expr {$bottom + 0.9}]
+}
+rect metal2 [expr {$cap_x - 20.12}] [expr {$cap_y - 8.0}] [expr {$cap_x - 9.76}] [expr {$cap_y + 8.3}]
+rect metal2 [expr {$cap_x - 20.12}] [expr {$cap_y + 8.3}] [expr {$cap_x + 9.76}] [expr {$cap_y + 17.2}]
+
 # f up to the bottom plates
 set f_cap [middle [strip $feedback_n left] [strip $feedback_p right]]
 via1 $f_cap $high
@@ -332,7 +359,7 @@ via2 $shield_x [track vss]
 via3 $shield_x [track vss]
 pad metal4 $shield_x [track vss] 0.6
 # the sheet goes first, since paint over a contact replaces it
-rect metal5 0.1 -1.8 49.0 34.9
+rect metal5 0.1 -1.8 49.0 [expr {$cap_y + 17.2}]
 pad via4 $shield_x [track vss] 0.6
 
 gds write logpv_fpn

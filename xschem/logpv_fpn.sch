@@ -549,3 +549,7 @@ C {lab_pin.sym} 2180 1120 0 1 {name=l121 lab=feedback}
 C {lab_pin.sym} 2180 1180 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 2180 1150 0 1 {name=l123 lab=vss}
 T {W=0.42 L=0.15: minimum, light load} 2270 1138 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=Cf_dummy[4:0] model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -280 0 1 {name=l124 lab=vss}
+C {lab_pin.sym} 300 -220 0 1 {name=l125 lab=vss}
+T {dummy units left of and above C_f} 315 -210 0 0 0.18 0.18 {}
