@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CELLS := logpv_pixel logpv_sample_hold logpv_ota logpv_fpn logpv_bias
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
-DRAWN := logpv_sample_hold logpv_fpn logpv_ota
+DRAWN := logpv_pixel logpv_sample_hold logpv_fpn logpv_ota
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -2,6 +2,8 @@ transfer: seven rows from 10 pA to 10 nA, read on the frame after their reset
 .include ../spice/photodiode.spice
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
+* the bias generator while it is undrawn, which signoff/logpv_pixel.toml does not supply
+.include ../build/netlist/logpv_bias.spice
 
 * output steps of a few mV per decade need a tighter tolerance than the default
 .options reltol=1e-4

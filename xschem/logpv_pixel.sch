@@ -114,28 +114,3 @@ C {lab_pin.sym} 450 320 0 1 {name=p49 lab=pd}
 C {lab_pin.sym} 450 380 0 1 {name=p50 lab=vss}
 T {about 73 fF, holds the selection kick
 under 6 mV at 10 pA} 465 390 0 0 0.2 0.2 {}
-T {wire loads, estimated} -150 500 0 0 0.2 0.2 {}
-C {capa.sym} 0 600 0 0 {name=Cwire_pd
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 570 0 1 {name=p54 lab=pd}
-C {lab_pin.sym} 0 630 0 1 {name=p55 lab=vss}
-T {pd routing} 15 640 0 0 0.2 0.2 {}
-C {capa.sym} 250 600 0 0 {name=Cwire_s
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 250 570 0 1 {name=p58 lab=s}
-C {lab_pin.sym} 250 630 0 1 {name=p59 lab=vss}
-T {follower n-well and wire} 265 640 0 0 0.2 0.2 {}
-C {capa.sym} 500 600 0 0 {name=Cwire_col
-m=1
-value=1f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 500 570 0 1 {name=p62 lab=col}
-C {lab_pin.sym} 500 630 0 1 {name=p63 lab=vss}
-T {column stub} 515 640 0 0 0.2 0.2 {}
