@@ -1,7 +1,5 @@
 noise: readout chain held in each phase of a row, for the temporal noise estimate
 .include ../spice/photodiode.spice
-.include ../build/netlist/logpv_pixel.spice
-.include ../build/netlist/logpv_bias.spice
 .include ../spice/logpv_readout.spice
 
 * the held nodes need more than the default iterations to reach an operating point

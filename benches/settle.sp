@@ -1,8 +1,5 @@
 settle: one row at 10 nA after a dark park, evaluated in fast then slow mode
 .include ../spice/photodiode.spice
-* undrawn cells, which a drawn cell's own configuration does not supply
-.include ../build/netlist/logpv_pixel.spice
-.include ../build/netlist/logpv_bias.spice
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
 

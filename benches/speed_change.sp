@@ -1,8 +1,5 @@
 speed_change: a fast read of a 10 nA row held in evaluation while fast_q falls to slow mode, as at a frame boundary
 .include ../spice/photodiode.spice
-* undrawn cells, which a drawn cell's own configuration does not supply
-.include ../build/netlist/logpv_pixel.spice
-.include ../build/netlist/logpv_bias.spice
 .include ../spice/logpv_readout.spice
 .include row_timing.spice
 

@@ -10,6 +10,9 @@ EXPOSED = {"diffusion": (65, 20), "tap": (65, 44), "poly": (66, 20)}
 WINDOW_LABEL = "light_window"
 SHIELD_NET = "vss"
 
+MIM_VIA = (70, 44)
+MIM_TOP = (89, 44)
+
 # metals from li up, each with the cut that lands on it from below; labels on datatypes 5 and 16
 METALS = [(67, None), (68, (67, 44)), (69, (68, 44)), (70, (69, 44)), (71, (70, 44)), (72, (71, 44))]
 OVERLAP_UM = 2.0
@@ -53,6 +56,10 @@ def shield_nets(layout, cell):
             netlist.connect(metal, netlist.make_text_layer(layout.layer(number, datatype), f"text_{number}_{datatype}"))
         if below is not None:
             via = netlist.make_layer(layout.layer(*cut), f"via_{number}")
+            if cut == MIM_VIA:
+                # a via3 on a MIM's top plate lands on the plate, not on the metal3 of its bottom plate
+                via = via - netlist.make_layer(layout.layer(*MIM_TOP), "mim_top")
+                netlist.register(via, f"via_{number}_clear")
             netlist.connect(via)
             netlist.connect(below, via)
             netlist.connect(via, metal)

@@ -109,6 +109,16 @@ class LightShield(unittest.TestCase):
         self.assertEqual(code, 1)
         self.assertIn("metal5 not tied to vss (net vdd)", out)
 
+    def test_mim_plates_stay_apart(self):
+        # a MIM with its bottom plate on vss and its top plate on pd, reached by a via3 on the plate
+        # the bottom plate reaches the sheet's own tie through a via3 beside the plate
+        mim = [((70, 20), (10, 0, 29, 13)), ((70, 44), (10.9, 12.4, 11.1, 12.6)),
+               ((89, 44), (20.2, 0.2, 28.8, 8.8)), ((70, 44), (24, 4, 24.2, 4.2)), ((71, 20), (23.5, 3.5, 24.7, 4.7))]
+        labels = [((71, 5), "pd", 24.1, 4.1)]
+        write_cell(self.path, [DIFFUSION, (METAL5, (0, 0, 30, 30))] + mim, labels=labels)
+        code, out = run(self.path)
+        self.assertEqual(code, 0, out)
+
     def test_no_metal5(self):
         write_cell(self.path, [DIFFUSION, ((71, 20), (0, 0, 30, 30))])
         code, out = run(self.path)
