@@ -7,7 +7,7 @@ logpv_column is one column of 64 logarithmic photoreceptors with its readout, fo
 
 The column runs in a fast mode (3.9 us a row, about 14 uA) or a slow mode (38 us a row, about 2 uA), chosen by one pin. The logpv_sequencer block drives the rows and the three column phases from a 10 MHz clock.
 
-Every figure in this manual names the run that made it and says whether it comes from the schematic, the extracted layout or the model. "Extracted core" means that the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) were simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics with estimated wire loads. The results below come from |run|, a run of ``.ci/run`` on a clean clone that calls ``signoff run`` on every configuration in signoff/.
+Every figure in this manual names the run that made it and says whether it comes from the schematic, the extracted layout or the model. "Extracted" means that all five analog cells (logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias) were simulated from their extracted layouts. The kit's logic cells in the benches (the row inverters and the phase buffers) come from their SPICE netlists, and the wire loads between the cells are the estimates of spice/logpv_readout.spice. The results below come from |run|, a run of ``.ci/run`` on a clean clone that calls ``signoff run`` on every configuration in signoff/.
 
 Block diagram
 -------------
@@ -50,7 +50,9 @@ pd0 to pd63                  analog    photodiode anodes; each diode's cathode (
 
 phi1, phi2 and phi3 must never be high together, and a clock cycle must separate any two of them. The subcircuit contains one kit inverter per row (sky130_fd_sc_hd__inv_1) to make the complement of each select line.
 
-The photodiodes are not part of the subcircuit. The bench photodiode (spice/photodiode.spice) is a p+/n-well junction with 1 fA saturation current at 27 C, 10 fF and an ideal photocurrent source, and every figure below uses it.
+The photodiodes are not part of the subcircuit. The bench photodiode (spice/photodiode.spice) is a p+/n-well junction with 1 fA saturation current at 27 C, 10 fF and an ideal photocurrent source, and every figure below uses it. Each drawn pixel reserves a window for its diode (Light shield, below).
+
+vcm is switched onto the far plate of C_f (about 0.43 pF) in every row's phi2, so the system's vcm source must settle that charge step within the dark read, 1 us in fast mode. The benches drive it from an ideal 0.9 V source through 100 ohm. vcm's noise and offset go straight to out. iref must be a 100 nA current source into the pin, which sits at the gate-source voltage of the bias generator's diode-connected nfets, so the source must hold its current down to that voltage above vss. Neither source is part of this IP.
 
 Operating conditions
 --------------------
@@ -100,6 +102,7 @@ flow_setup       worst setup slack of the routed sequencer at the slow and fast 
 flow_hold        worst hold slack of the routed sequencer at the slow and fast corners, 5% derate
 selection_kick   lift of a 10 pA pixel's pd from before its selection to the end of phi1
 valid_hold       largest move of out through the valid window, across the fall of phi3 and the next phi1
+row_memory       every read of rows lit in descending and alternating order, less the ascending read at the same photocurrent
 idle_read        first read of a 10 pA row after a long idle, against the read one frame later
 ================ ==========================================================================================================
 
@@ -142,7 +145,7 @@ The pixel and column part is dominated by the bias generator's reference mirror,
 Row timing
 ----------
 
-Each frame takes the requested speed, parks the column line with the dummy row and phi2, reads the rows in order, and then idles to the frame period. Between frames phi3 stays high and valid holds the last row. Step lengths are in cycles of the 10 MHz clock:
+Each frame takes the requested speed, parks the column line with the dummy row and phi2, reads the rows in order, and then idles to the frame period. Between frames phi3 stays high and valid holds the last row. The first frame after run rises is not valid data, although valid is asserted in it: each read must follow the pixel's reset in the previous frame by one frame, and in the first frame no such reset has taken place. The system must discard it. Step lengths are in cycles of the 10 MHz clock:
 
 =============================================== ============ =============
 step                                            fast         slow
@@ -191,7 +194,7 @@ SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 
 
 The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table). The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, checks the row order, the phases, the park step, the valid window and the speed change, and holds each read within 2 mV of the model's law.
 
-valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (3.6 mV in the model at tt).
+valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (-3.86 mV for a 10 nA row at tt, from benches/speed_change.sp with the sample-and-hold, FPN stage and OTA extracted, outside CI).
 
 The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of |run|:
 
@@ -216,7 +219,7 @@ model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog
 
     out = vcm - G g (V_oc + V_kick exp(-t_phi1 I / (n (kT/q) C_pd)) - I R_reset) + V_os
 
-with the diode's open-circuit voltage V_oc over temperature, the follower and select gain g and the readout gain G (each with a second-order term), the selection kick V_kick that the diode drains within phi1, and the reset switch's drop. out holds outside evaluation and settles in phi3 with the slew rate and time constant of the mode. model/params/tt.txt holds the parameters fitted at tt from block simulations in |run|. Over the seven transfer points in both modes the model lay within 0.67 mV of the transistors at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot (model_match). Away from 27 C only the diode law carries temperature in the model. doc/model_records.rst holds the model's 64-row transfer from 0 C to 70 C and its output from 1 pA to 1 uA, where reads below about 10 pA have not settled in a 5 ms frame and reads above about 100 nA turn back up with the reset switch's drop.
+with the diode's open-circuit voltage V_oc over temperature, the follower and select gain g and the readout gain G (each with a second-order term), the selection kick V_kick that the diode drains within phi1, and the reset switch's drop. out follows vcm plus its offset through phi2, as the auto-zeroed circuit does, holds between phi2 and phi3, and settles in phi3 from there with the slew rate and time constant of the mode. model/params/tt.txt holds the parameters fitted at tt from block simulations in the run that its first line names. Over the seven transfer points in both modes the model lay within 0.67 mV of the transistors at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot (model_match). Away from 27 C only the diode law carries temperature in the model. doc/model_records.rst holds the model's 64-row transfer from 0 C to 70 C and its output from 1 pA to 1 uA, where reads below about 10 pA have not settled in a 5 ms frame and reads above about 100 nA turn back up with the reset switch's drop.
 
 Supply current
 --------------
@@ -226,39 +229,25 @@ The supply current is the average over a row period in steady reading, with the 
 Area
 ----
 
-The drawn cells were checked by DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in |run|.
+The five analog cells are drawn, each by one Magic script in layout/, and were checked by DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in |run|. Width, height and area are signoff's figures of each cell's own configuration, and the wiring capacitance is the sum of the extracted capacitors.
 
-================== ========= ========================= ================================
-cell               area      wiring capacitance        picture
-================== ========= ========================= ================================
-logpv_sample_hold  4001 um2  283 fF                    figures/logpv_sample_hold.png
-logpv_fpn          1693 um2  146 fF                    figures/logpv_fpn.png
-logpv_ota          5275 um2  259 fF                    figures/logpv_ota.png
-================== ========= ========================= ================================
+AREA_TABLE
 
-The pixel, the bias generator and the row drivers are not drawn. The area a pixel needs is an estimate from its schematic (xschem/logpv_pixel.sch), not from a layout:
+The readout cells stack in one strip under the column, each at most 50 um wide, so that columns can abut at a 50 um pitch. The strip is STRIP_HEIGHT um high. The pixel pitch is 25 x 16 um, so a column of 64 pixels and the park row is 1040 um long. The bias generator is shared by the columns of an array and stands outside the strip. The row drivers (one kit inverter a row) and the wiring between the cells are not drawn yet.
 
-=============================================== ================ ==========================================================
-part                                            estimated area   basis
-=============================================== ================ ==========================================================
-photodiode, p+ in its own n-well on vss          about 20 um2     10 fF at 0.74 fF/um2 and 0.1 fF/um of edge, with well tap
-follower, pfet_01v8_lvt W 0.42 L 0.5             about 8 um2      own n-well, tied to its source
-select pfet, pfet_01v8_lvt W 5 L 0.35            about 13 um2     own n-well on vdd
-select nfet W 3 L 0.15, drain nfet W 0.42 L 1    about 6 um2
-reset, nfet_g5v0d10v5 W 0.42 L 4                 about 9 um2      5 V device with its wider spacing
-wiring, well spacing (1.27 um between n-wells)   about 60 um2     about as much again as the devices
-MIM on pd, 5.75 x 5.75 um                        about 45 um2     with its metal3 enclosure and spacing
-=============================================== ================ ==========================================================
+Light shield
+------------
 
-The MIM capacitor is on metal3 and metal4 and can be placed over the pixel's transistors, but it must sit beside the photodiode, not over it, to avoid shading the diode. A pixel then needs about 120 to 165 um2 (roughly 11 x 11 um to 13 x 13 um), the larger figure when the MIM cannot share the transistors' area. The photodiode junction covers about a tenth of that. A column of 64 such pixels is about 0.7 to 0.85 mm long, plus the readout.
+Every drawn cell is covered by one metal5 sheet on vss, at least 2 um past every diffusion and poly shape, with via stacks down to the cell's vss. The only openings are the pixels' light windows, each 21.2 x 6.17 um (130.8 um2), which is a fill factor of 32.7% at the 25 x 16 um pitch. A window holds no metal and no device. It is reserved for the photodiode, which is the bench model in every simulation and is not drawn. The hold nodes of the readout (sig, drk and x), the pixel's transistors and its pd capacitor are dark. ``make shield`` (scripts/light_shield.py, part of ``make check``) fails on any diffusion or poly of a drawn GDS outside a window that the sheet leaves open, and on a sheet that does not reach vss.
 
 What was not simulated
 ----------------------
 
-- The pixel and the bias generator have no layout. They are simulated as schematics with estimated wire loads and junction areas.
-- The photodiode is a bench model with an ideal photocurrent source. Spectral response, dark current of a drawn diode and optical crosstalk are not modelled.
+- The readout and the column are not assembled. The x line between logpv_sample_hold and logpv_fpn, the bias lines and the column line are 5 to 10 fF estimates in spice/logpv_readout.spice, and the row drivers are kit inverters from their SPICE netlists.
+- The photodiode is a bench model with an ideal photocurrent source. Spectral response, dark current of a drawn diode, light leaking under the shield's edges and optical crosstalk are not modelled.
 - Temporal noise is an estimate from .noise at held operating points, at tt only, not a transient noise simulation.
 - The 64-row column bench and the supply current ran at tt only. frame_read covers the main function at every corner with four rows.
 - Supply rejection, supply and reference noise, power-up, and ESD were not simulated. The reference current and vcm come from bench sources.
+- Antenna rules were not checked. The long x line onto the OTA's input and the row lines of an assembled column need their own check or diodes.
 - The model's parameters come from the three corners only. The sequencer's flow is a timing and routing check of the block alone, with no placement beside the column.
 - The 16-column array with shared bias is not part of this IP.

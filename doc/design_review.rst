@@ -146,10 +146,74 @@ Two cases came up while the model, the sequencer's bench around it and the plant
      - minor
      - valid also falls on the clock at which fast_q changes (doc/notes/valid-speed-change.rst).
      - logic_bench (the checker fails a valid window that spans a change of speed)
-     - fixed in the RTL, logic_bench met; the move was seen in the model only and was not simulated on the transistors
+     - fixed in the RTL, logic_bench met. On the transistors out moved by -3.86 mV within 60 us after fast_q fell, for a 10 nA row read in fast mode at tt (benches/speed_change.sp, signoff sim datasheet/speed_change.toml speed_change --corner tt, with the sample-and-hold, FPN stage and OTA extracted)
    * - M2
      - With the follower's n-well on vss, the faulty readout at ss_cold gives the model bench an evaluation step with no exponential tail, so the bench stops there with an error and model_match, which fails at tt and ff_hot, cannot count as the row that catches the fault.
      - minor
      - fault_follower_well is judged by log_slope, which the same fault fails with a figure. The model's fitted figures still move under it, as recorded in the README.
      - fault_follower_well, caught by log_slope
-     - accepted, since the model bench fits a working circuit only
+     - superseded by E4: the bench now samples the evaluation finely, and the fault is judged by model_match
+
+Drawn column
+------------
+
+The drawn core, the model and the datasheet were reviewed again after run 07ba216, against the layout scripts, the extracted netlists of a clean-clone run, the model and its bench. The fixes follow. Status is as of RUNNAME (the README), with all five drawn cells extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - E1
+     - Nothing shielded the readout from light. The diffusions on drk, x and sig are photodiodes too: at the 10 nA end about 0.7 nA would land on drk, some 25 mV at out over the slow valid window, and no bench could show it.
+     - serious
+     - Every drawn cell carries a vss metal5 sheet over its devices and wiring, at least 2 um past every diffusion and poly. The pixel's light window is the only opening. scripts/light_shield.py, run by make check on every drawn GDS, fails on an uncovered shape outside a window and on a sheet that does not reach vss (doc/notes/shield-via.rst).
+     - make shield in CI, and every row with the sheets extracted
+     - fixed, all five cells clean in RUNNAME
+   * - E2
+     - The drk track and the crowbar dummy moved out inside the valid window: 0.82 fF from the next row's col and sig onto drk, and phi3_n 0.07 fF stronger than phi3 on drk.
+     - serious
+     - With the sheet on vss, valid_hold went from -1.32 to VALIDHOLD mV. Grouping the drk switches at the end of the row left col to drk at 0.33 fF and sig to drk at 0.60 fF, because most of that coupling sits inside S2 and S3 themselves, and it cost 3 um of width, so the row order was kept. The step left at the phi3 fall (-0.44 mV at tt, slow) would need a smaller crowbar dummy, and it is already the kit's smallest lvt nfet.
+     - valid_hold (the project's own row, 2 mV)
+     - row met at every corner; the 0.5 mV design target was not reached
+   * - E3
+     - logpv_ota was 131 um wide and two-thirds empty, and no column pitch was set.
+     - serious
+     - A 50 um readout strip. logpv_ota is redrawn with its fold sources in four interleaved rows and its tail in two (43.8 um wide, foldp to foldn 4.6 fF against 11.3 fF). logpv_sample_hold draws its MIM array upright above the switch row (doc/notes/strip-array-turn.rst). Each readout cell has a strip_width row of its own.
+     - strip_width in the cells' configurations, stability
+     - fixed, widths in the README
+   * - E4
+     - fault_follower_well was judged by a transistor row, because at ss_cold the model bench's settling fit found no tail in a step stored at 2 us intervals.
+     - serious
+     - benches/model_readout.sp takes a breakpoint every 10 ns through the last evaluation, the fit unchanged. The model bench then gives a figure at every corner on the faulty circuit, and the fault is judged by model_match.
+     - fault_follower_well, caught by model_match
+     - fixed, model_match FAULTFIGURES on the faulty circuit
+   * - E5
+     - The model moved out only in evaluation, so through phi2 it held the last row where the circuit sits at vcm, and at a change of speed it applied the other mode's gain to a charge already evaluated.
+     - serious
+     - The model's out follows vcm plus its offset through phi2 and evaluates from there. tests/test_model_sv.py compares it through phi2 and evaluation with a transistor waveform of the frame bench at tt (tests/cases/frame_wave_tt.txt). The speed-change figure of M1 comes from a transistor deck.
+     - the model's waveform test, benches/speed_change.sp
+     - fixed
+   * - E6
+     - Every bench lit its rows from dim to bright, so row-to-row memory through C_sig was never exercised.
+     - moderate
+     - benches/row_order.sp reads the transfer rows in ascending, descending and alternating order, and row_memory (the project's own, 2 mV) holds each read against the ascending read of its photocurrent.
+     - row_memory
+     - open: ROWMEMORY (doc/notes/row-memory.rst)
+   * - E7
+     - The datasheet printed tt-only rows as least and greatest, named the wrong run for the model parameters, and left out the first invalid frame and the vcm and iref sources. doc/cpu_time.rst named a machine path. One FPN sample found its operating point only through ngspice's transient fallback.
+     - minor
+     - The electrical table marks tt-only rows, each table names its run, the datasheet states the integration facts, and the CPU table names paths in the checkout. The FPN bench starts x at vcm (doc/notes/fpn-operating-point.rst).
+     - the datasheet's generated tables and their tests
+     - fixed
+   * - E8
+     - The x route between the cells was an estimate, C_f's four units had no dummies, and the follower-load dummies stood in guard rings of their own.
+     - minor
+     - C_f has dummy units on its left and above it (the strip's edge is on its right), and the C_sig and C_dark array a vss dummy column at each end. The x route is drawn when the readout is assembled.
+     - lvs of logpv_fpn and logpv_sample_hold
+     - partly: the load dummies still stand in their own guard rings (signoff/pending)

@@ -85,6 +85,13 @@ class Parsing(unittest.TestCase):
                 model_bench.wave_columns(Path(folder) / "missing.dat")
 
 
+class CheckoutPath(unittest.TestCase):
+    def test_inside_and_outside_the_project(self):
+        self.assertEqual(model_bench.checkout_path(model_bench.ROOT / "build" / "signoff" / "model" / "tt"),
+                         "build/signoff/model/tt")
+        self.assertEqual(model_bench.checkout_path("/nonexistent/run"), "/nonexistent/run")
+
+
 class Environment(unittest.TestCase):
     def test_outside_signoff(self):
         with mock.patch.dict(os.environ, {}, clear=True):
