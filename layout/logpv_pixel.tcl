@@ -65,6 +65,21 @@ proc place {gen name params x y} {
     shift $name [expr {$x - ($ax - $fx) * 0.005}] [expr {$y - ($ay - $fy) * 0.005}]
 }
 
+# a generated device with its own origin at (x, y), flattened into the pixel so that its well can
+# be trimmed
+proc place_flat {gen name params x y} {
+    box 0 0 0 0
+    magic::gencell sky130::$gen $name {*}[dict merge [sky130::${gen}_defaults] $params]
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $def child 0 0
+    identify $name
+    flatten -doinplace $name
+    select clear
+}
+
 # the same, turned a quarter clockwise, so that (x, y) of the generator goes to (y, -x)
 proc place_turned {gen name params x y} {
     place $gen $name $params 0 0
@@ -134,12 +149,21 @@ set dr_x 10.65
 set dr_y 2.925
 place sky130_fd_pr__nfet_01v8 Mdrain {w 0.42 l 1 topc 1 botc 0 viagl 100 viagr 100} $dr_x $dr_y
 
-# follower in its own n-well, 1.27 um from the select pfet's, whose ring is s (s on the left
-# strip, drain on the right); the ring's right side keeps no metal1, so that pd leaves the
-# gate contact to the right
+# follower, channel centred on (fo_x, fo_y), s on the left strip and drain on the right. It has no
+# guard ring: its n-well is cut back to 0.18 um above the diffusion and tied to s by one tap on the
+# s side, and the gate contact stands 0.6 um off the diffusion, outside the well. s rises by about
+# 0.7 V at selection when hot, so every fF from pd to s lifts pd, and a ringed well put 0.34 fF there.
 set fo_x 13.58
-set fo_y 2.95
-place sky130_fd_pr__pfet_01v8_lvt Mfollower {w 0.42 l 0.5 topc 1 botc 0 viagl 100 viagr 0} $fo_x $fo_y
+set fo_y 2.77
+place_flat sky130_fd_pr__pfet_01v8_lvt Mfollower {w 0.42 l 0.5 topc 1 botc 0 guard 0 gate_to_polycont 0.6} $fo_x [expr {$fo_y + 0.32}]
+rect nwell [expr {$fo_x - 0.75}] [expr {$fo_y + 0.39}] [expr {$fo_x + 0.75}] [expr {$fo_y + 1.3}]
+erase nwell
+set tap_x [expr {$fo_x - 1.015}]
+rect nwell [expr {$tap_x - 0.385}] [expr {$fo_y - 0.52}] [expr {$fo_x + 0.72}] [expr {$fo_y + 0.39}]
+rect nsd [expr {$tap_x - 0.205}] [expr {$fo_y - 0.205}] [expr {$tap_x + 0.205}] [expr {$fo_y + 0.205}]
+rect nsc [expr {$tap_x - 0.085}] [expr {$fo_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$fo_y + 0.085}]
+rect li [expr {$tap_x - 0.085}] [expr {$fo_y - 0.165}] [expr {$tap_x + 0.085}] [expr {$fo_y + 0.165}]
+rect mcon [expr {$tap_x - 0.085}] [expr {$fo_y - 0.085}] [expr {$tap_x + 0.085}] [expr {$fo_y + 0.085}]
 
 # reset switch, thick oxide (pd on the left strip, vss on the right); its ring's left side keeps
 # no metal1 beside the pd wire
@@ -190,17 +214,17 @@ down [expr {$dr_x + 0.645}] [expr {$dr_y + 0.055}] drain
 rise $dr_x [expr {$dr_y + 0.3}] sel
 
 # follower
-down [expr {$fo_x - 0.395}] [expr {$fo_y + 0.03}] s
-down [expr {$fo_x - 0.965}] [expr {$fo_y - 0.7}] s
-down [expr {$fo_x + 0.395}] [expr {$fo_y + 0.03}] drain
+down [expr {$fo_x - 0.395}] [expr {$fo_y + 0.21}] s
+down $tap_x [expr {$fo_y + 0.145}] s
+down [expr {$fo_x + 0.395}] [expr {$fo_y + 0.21}] drain
 
-# pd: from the follower's gate contact to the right, down past its drain strip, and along to
+# pd: from the follower's gate contact to the right above its drain strip, down, and along to
 # the reset switch's left strip; the capacitor's top plate comes down beside the follower,
 # its metal3 1.34 um from the MIM (capm.11)
 set pd_drop 15.2
 set pd_y [expr {$rs_y - 0.1}]
-rect m1 [expr {$fo_x - 0.23}] [expr {$fo_y + 0.235}] [expr {$pd_drop + 0.145}] [expr {$fo_y + 0.465}]
-rect m1 [expr {$pd_drop - 0.145}] [expr {$pd_y - 0.115}] [expr {$pd_drop + 0.145}] [expr {$fo_y + 0.465}]
+rect m1 [expr {$fo_x - 0.23}] [expr {$fo_y + 0.695}] [expr {$pd_drop + 0.145}] [expr {$fo_y + 0.925}]
+rect m1 [expr {$pd_drop - 0.145}] [expr {$pd_y - 0.115}] [expr {$pd_drop + 0.145}] [expr {$fo_y + 0.925}]
 hwire m1 $pd_y [expr {$pd_drop - 0.145}] [expr {$rs_x - 2.03}] 0.23
 via1 $pd_drop $pd_y
 via2 $pd_drop $pd_y
@@ -233,7 +257,7 @@ box [expr {($x1 + $x2) / 2 - 0.1}]um [expr {($y1 + $y2) / 2 - 0.1}]um [expr {($x
 label light_window c m5
 
 # ports
-pin pd m1 $pd_drop [expr {$fo_y + 0.35}]
+pin pd m1 $pd_drop [expr {$fo_y + 0.81}]
 pin col m3 $col_x [expr {$H - 0.5}]
 pin sel m2 0.4 [track sel]
 pin sel_n m2 0.4 [track sel_n]

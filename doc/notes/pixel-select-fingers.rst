@@ -15,4 +15,4 @@ ss_cold  3.36         4.88
 ff_hot   2.71         5.85
 ======== ============ ============
 
-These are about 1 mV above the schematic's figures. The drawn s and col carry 7.3 and 5.9 fF of wiring and well against the 1 fF that the schematic estimated for each, and in the first drawing cutting s back to 1 fF lowered the kick by 1.5 mV, and col by 1.0 mV. At ff_hot in fast mode the kick is 0.15 mV inside its budget. The crossings, where the schematic gave 5.24 mV at sf, 1.62 V, 70 C in fast mode (selection-kick-crossing.rst), have not been run with the drawn pixel.
+These are about 1 mV above the schematic's figures. The drawn s and col carry 7.3 and 5.9 fF of wiring and well against the 1 fF that the schematic estimated for each, and in the first drawing cutting s back to 1 fF lowered the kick by 1.5 mV, and col by 1.0 mV. At ff_hot in fast mode the kick is 0.15 mV inside its budget. The crossings, where the schematic gave 5.24 mV at sf, 1.62 V, 70 C in fast mode (selection-kick-crossing.rst), were later run with the drawn pixel, and the follower was redrawn for them (Drawn pixel: selection kick at the crossings).
