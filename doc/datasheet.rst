@@ -106,14 +106,14 @@ row_memory       every read of rows lit in descending and alternating order, les
 idle_read        first read of a 10 pA row after a long idle, against the read one frame later
 ================ ==========================================================================================================
 
-column_read and the two current rows ran at tt only. lag is a stretch row and gates nothing.
+column_read and the two current rows ran at tt only. lag is a stretch row and gates nothing. row_memory is a row of the project's own and is not met at ss_cold in fast mode: a 10 pA read after a 10 nA row lies 3.5 mV from the same read in ascending order (doc/notes/row-memory.rst). In slow mode it stays within 0.21 mV.
 
 Transfer
 ~~~~~~~~
 
 .. figure:: figures/datasheet_transfer.png
 
-   Output against photocurrent at tt, ss_cold and ff_hot in both modes, extracted core, from the transfer bench of |run|. Each point is one row read on the frame after its reset. |model_note|
+   Output against photocurrent at tt, ss_cold and ff_hot in both modes, all analog cells extracted, from the transfer bench of |run|. Each point is one row read on the frame after its reset. |model_note|
 
 The slope follows the diode's open-circuit voltage, which rises with absolute temperature, so the output spans about 0.79 V at 10 pA and ff_hot down to 0.37 V at 10 nA and ss_cold. In the dark out sits near vcm.
 
@@ -122,14 +122,14 @@ Settling
 
 .. figure:: figures/datasheet_settle.png
 
-   out minus its final value from the start of evaluation, for a 10 nA row after a dark park, extracted core, from the settle bench of |run|. The scale is linear inside the 2 mV band and logarithmic outside it.
+   out minus its final value from the start of evaluation, for a 10 nA row after a dark park, all analog cells extracted, from the settle bench of |run|. The scale is linear inside the 2 mV band and logarithmic outside it.
 
 Fixed-pattern noise
 ~~~~~~~~~~~~~~~~~~~
 
 .. figure:: figures/datasheet_fpn.png
 
-   Spread of out over 20 mismatch samples at each corner and mode, at 10 pA and 10 nA, extracted core, from the fpn bench of |run|. The sigma of each set is printed above it.
+   Spread of out over 20 mismatch samples at each corner and mode, at 10 pA and 10 nA, all analog cells extracted, from the fpn bench of |run|. The sigma of each set is printed above it.
 
 Temporal noise
 ~~~~~~~~~~~~~~
@@ -219,21 +219,29 @@ model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog
 
     out = vcm - G g (V_oc + V_kick exp(-t_phi1 I / (n (kT/q) C_pd)) - I R_reset) + V_os
 
-with the diode's open-circuit voltage V_oc over temperature, the follower and select gain g and the readout gain G (each with a second-order term), the selection kick V_kick that the diode drains within phi1, and the reset switch's drop. out follows vcm plus its offset through phi2, as the auto-zeroed circuit does, holds between phi2 and phi3, and settles in phi3 from there with the slew rate and time constant of the mode. model/params/tt.txt holds the parameters fitted at tt from block simulations in the run that its first line names. Over the seven transfer points in both modes the model lay within 0.67 mV of the transistors at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot (model_match). Away from 27 C only the diode law carries temperature in the model. doc/model_records.rst holds the model's 64-row transfer from 0 C to 70 C and its output from 1 pA to 1 uA, where reads below about 10 pA have not settled in a 5 ms frame and reads above about 100 nA turn back up with the reset switch's drop.
+with the diode's open-circuit voltage V_oc over temperature, the follower and select gain g and the readout gain G (each with a second-order term), the selection kick V_kick that the diode drains within phi1, and the reset switch's drop. out follows vcm plus its offset through phi2, as the auto-zeroed circuit does, holds between phi2 and phi3, and settles in phi3 from there with the slew rate and time constant of the mode. model/params/tt.txt holds the parameters fitted at tt from block simulations in the run that its first line names. Over the seven transfer points in both modes the model lay within 0.55 mV of the transistors at tt, 1.18 mV at ss_cold and 0.97 mV at ff_hot (model_match). Away from 27 C only the diode law carries temperature in the model. doc/model_records.rst holds the model's 64-row transfer from 0 C to 70 C and its output from 1 pA to 1 uA, where reads below about 10 pA have not settled in a 5 ms frame and reads above about 100 nA turn back up with the reset switch's drop.
 
 Supply current
 --------------
 
-The supply current is the average over a row period in steady reading, with the 100 nA reference included, and is given in the electrical table as current_fast and current_slow. In |run| it was 13.79 uA in fast mode and 1.96 uA in slow mode at tt, which is 24.8 uW and 3.5 uW at 1.8 V (extracted core). The specification bounds the current at the typical corner only, and it was not simulated at the other corners. The follower load draws current only during phi1 and phi2, and the sequencer's current is not included.
+The supply current is the average over a row period in steady reading, with the 100 nA reference included, and is given in the electrical table as current_fast and current_slow. In |run| it was 13.78 uA in fast mode and 1.96 uA in slow mode at tt, which is 24.8 uW and 3.5 uW at 1.8 V (all analog cells extracted). The specification bounds the current at the typical corner only, and it was not simulated at the other corners. The follower load draws current only during phi1 and phi2, and the sequencer's current is not included.
 
 Area
 ----
 
-The five analog cells are drawn, each by one Magic script in layout/, and were checked by DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in |run|. Width, height and area are signoff's figures of each cell's own configuration, and the wiring capacitance is the sum of the extracted capacitors.
+The five analog cells are drawn, each by one Magic script in layout/, and were checked by DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in |run|. Area and wiring capacitance (the sum of the extracted capacitors) are signoff's figures, and so are the widths of the three readout cells, which their own configurations hold to 50 um. The other sizes are the cells' boxes.
 
-AREA_TABLE
+================== ============ ============ ========= ================== ================================
+cell               width (um)   height (um)  area      wiring capacitance picture
+================== ============ ============ ========= ================== ================================
+logpv_pixel        25.0         16.0         400 um2   39.6 fF            figures/logpv_pixel.png
+logpv_sample_hold  49.8         115.2        5740 um2  409 fF             figures/logpv_sample_hold.png
+logpv_fpn          48.9         45.0         2201 um2  180 fF             figures/logpv_fpn.png
+logpv_ota          43.8         52.4         2293 um2  311 fF             figures/logpv_ota.png
+logpv_bias         84.0         16.5         1386 um2  123 fF             figures/logpv_bias.png
+================== ============ ============ ========= ================== ================================
 
-The readout cells stack in one strip under the column, each at most 50 um wide, so that columns can abut at a 50 um pitch. The strip is STRIP_HEIGHT um high. The pixel pitch is 25 x 16 um, so a column of 64 pixels and the park row is 1040 um long. The bias generator is shared by the columns of an array and stands outside the strip. The row drivers (one kit inverter a row) and the wiring between the cells are not drawn yet.
+The readout cells stack in one strip under the column, each at most 50 um wide, so that columns can abut at a 50 um pitch. The three readout cells stacked are 212.6 um high. The pixel pitch is 25 x 16 um, so a column of 64 pixels and the park row is 1040 um long. The bias generator is shared by the columns of an array and stands outside the strip. The row drivers (one kit inverter a row) and the wiring between the cells are not drawn yet.
 
 Light shield
 ------------

@@ -157,7 +157,7 @@ Two cases came up while the model, the sequencer's bench around it and the plant
 Drawn column
 ------------
 
-The drawn core, the model and the datasheet were reviewed again after run 07ba216, against the layout scripts, the extracted netlists of a clean-clone run, the model and its bench. The fixes follow. Status is as of RUNNAME (the README), with all five drawn cells extracted.
+The drawn core, the model and the datasheet were reviewed again after run 07ba216, against the layout scripts, the extracted netlists of a clean-clone run, the model and its bench. The fixes follow. Status is as of run b4e24fd (the README), with all five drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -174,11 +174,11 @@ The drawn core, the model and the datasheet were reviewed again after run 07ba21
      - serious
      - Every drawn cell carries a vss metal5 sheet over its devices and wiring, at least 2 um past every diffusion and poly. The pixel's light window is the only opening. scripts/light_shield.py, run by make check on every drawn GDS, fails on an uncovered shape outside a window and on a sheet that does not reach vss (doc/notes/shield-via.rst).
      - make shield in CI, and every row with the sheets extracted
-     - fixed, all five cells clean in RUNNAME
+     - fixed, all five cells clean in run b4e24fd
    * - E2
      - The drk track and the crowbar dummy moved out inside the valid window: 0.82 fF from the next row's col and sig onto drk, and phi3_n 0.07 fF stronger than phi3 on drk.
      - serious
-     - With the sheet on vss, valid_hold went from -1.32 to VALIDHOLD mV. Grouping the drk switches at the end of the row left col to drk at 0.33 fF and sig to drk at 0.60 fF, because most of that coupling sits inside S2 and S3 themselves, and it cost 3 um of width, so the row order was kept. The step left at the phi3 fall (-0.44 mV at tt, slow) would need a smaller crowbar dummy, and it is already the kit's smallest lvt nfet.
+     - With the sheet on vss, valid_hold is -1.29 mV at worst (ss_cold, slow) and -0.95 mV at tt, against -1.32 mV before. Grouping the drk switches at the end of the row left col to drk at 0.33 fF and sig to drk at 0.60 fF, because most of that coupling sits inside S2 and S3 themselves, and it cost 3 um of width, so the row order was kept. The step left at the phi3 fall (-0.44 mV at tt, slow) would need a smaller crowbar dummy, and it is already the kit's smallest lvt nfet.
      - valid_hold (the project's own row, 2 mV)
      - row met at every corner; the 0.5 mV design target was not reached
    * - E3
@@ -192,7 +192,7 @@ The drawn core, the model and the datasheet were reviewed again after run 07ba21
      - serious
      - benches/model_readout.sp takes a breakpoint every 10 ns through the last evaluation, the fit unchanged. The model bench then gives a figure at every corner on the faulty circuit, and the fault is judged by model_match.
      - fault_follower_well, caught by model_match
-     - fixed, model_match FAULTFIGURES on the faulty circuit
+     - fixed, model_match 10.4, 16.8 and 6.9 mV at tt, ss_cold and ff_hot on the faulty circuit
    * - E5
      - The model moved out only in evaluation, so through phi2 it held the last row where the circuit sits at vcm, and at a change of speed it applied the other mode's gain to a charge already evaluated.
      - serious
@@ -204,7 +204,7 @@ The drawn core, the model and the datasheet were reviewed again after run 07ba21
      - moderate
      - benches/row_order.sp reads the transfer rows in ascending, descending and alternating order, and row_memory (the project's own, 2 mV) holds each read against the ascending read of its photocurrent.
      - row_memory
-     - open: ROWMEMORY (doc/notes/row-memory.rst)
+     - open: 3.52 mV at ss_cold in fast mode, met in slow mode and at tt and ff_hot (doc/notes/row-memory.rst, signoff/pending)
    * - E7
      - The datasheet printed tt-only rows as least and greatest, named the wrong run for the model parameters, and left out the first invalid frame and the vcm and iref sources. doc/cpu_time.rst named a machine path. One FPN sample found its operating point only through ngspice's transient fallback.
      - minor

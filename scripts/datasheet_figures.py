@@ -172,15 +172,13 @@ def fpn_runs(folder):
 def source_of(row, netlists, extracted):
     bench = row.get("figure", "").split(".")[0]
     if bench == "model":
-        return "model against extracted core" if extracted else "model against schematic"
+        return "model against extracted cells" if extracted else "model against schematic"
     if bench == "logic":
         return "RTL, Icarus"
     if bench == "flow":
         return "routed layout, OpenROAD"
-    if netlists == {"extracted"}:
-        return "extracted"
-    if extracted:
-        return "extracted core"
+    if netlists == {"extracted"} or extracted:
+        return "all analog cells extracted"
     return "schematic"
 
 
@@ -220,7 +218,8 @@ def electrical_rows(rows, values, report, extracted):
             picked = [value for value in found if value[2] == mode]
             typical = [value[3] for value in picked if value[1] == "tt"]
             least, greatest = number(min(value[3] for value in picked)), number(max(value[3] for value in picked))
-            if {value[1] for value in picked} == {"tt"}:
+            bench = row.get("figure", "").split(".")[0]
+            if {value[1] for value in picked} == {"tt"} and bench not in ("logic", "flow"):
                 least = greatest = "tt only"
             table.append([name, mode or "", least, spread(typical) if typical else "", greatest,
                           unit, limit_text(row), source_of(row, {value[5] for value in picked}, extracted)])
@@ -280,7 +279,7 @@ def plot_transfer(transfer, model, run, path):
     axes[0].set_ylabel("out (V)")
     axes[1].legend(fontsize=7)
     note = "" if model else "; no model bench in this run, transistors only"
-    figure.suptitle(f"Output against photocurrent, extracted core, {run}{note}", fontsize=9)
+    figure.suptitle(f"Output against photocurrent, all analog cells extracted, {run}{note}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plot.close(figure)
@@ -303,7 +302,7 @@ def plot_settle(settle, run, path):
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("out minus its final value (mV)")
     axes[1].legend(fontsize=7)
-    figure.suptitle(f"Settling of out at 10 nA, linear inside the 2 mV band (dotted), extracted core, {run}", fontsize=9)
+    figure.suptitle(f"Settling of out at 10 nA, linear inside the 2 mV band (dotted), all analog cells extracted, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plot.close(figure)
@@ -326,7 +325,7 @@ def plot_fpn(fpn, run, path):
         axis.set_title(f"{label} (sigma in mV above)")
         axis.grid(True, axis="y", alpha=0.3)
     axes[0].set_ylabel("out minus the mean (mV)")
-    figure.suptitle(f"Residual FPN, 20 mismatch samples per corner and mode, extracted core, {run}", fontsize=9)
+    figure.suptitle(f"Residual FPN, 20 mismatch samples per corner and mode, all analog cells extracted, {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plot.close(figure)

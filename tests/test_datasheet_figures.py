@@ -25,6 +25,7 @@ settle_fast,ff_hot,0.53,us,schematic
 settle_fast,tt,0.59,us,schematic
 settle_fast,ss_cold,0.66,us,schematic
 current_fast,tt,13.8,uA,schematic
+logic_bench,tt,0,count,schematic
 """
 
 REPORT = {"checks": {"spec": {"items": [
@@ -93,6 +94,9 @@ class ElectricalTable(unittest.TestCase):
         rows, out = self.table()
         line = next(line for line in out.splitlines() if line.startswith("current_fast"))
         self.assertEqual(line.split()[1:6], ["tt", "only", "13.8", "tt", "only"])
+        # the logic bench runs at no analog corner, so its one figure stands in every column
+        line = next(line for line in out.splitlines() if line.startswith("logic_bench"))
+        self.assertEqual(line.split()[1:4], ["0", "0", "0"])
 
     def test_order_of_values_does_not_matter(self):
         header, *lines = VALUES.splitlines()
@@ -102,8 +106,8 @@ class ElectricalTable(unittest.TestCase):
     def test_figures_name_the_run_and_the_netlist(self):
         _, out = self.table()
         self.assertIn("run test", out.splitlines()[0])
-        self.assertIn("extracted core", out)
-        self.assertNotIn("extracted core", self.table(cells=False)[1])
+        self.assertIn("all analog cells extracted", out)
+        self.assertNotIn("all analog cells extracted", self.table(cells=False)[1])
 
     def test_substitutions_follow_the_run(self):
         folder = build_run(self)

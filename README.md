@@ -20,61 +20,67 @@ The user's reference is the datasheet, doc/datasheet.rst: pins, operating condit
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 07ba216, called run 07ba216 below, which runs `signoff run` on the four configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure the three drawn cells (logpv_sample_hold, logpv_fpn, logpv_ota) are simulated from their extracted layouts, and the pixel, the bias generator and the kit's logic cells from their schematics, which carry estimated wire loads. This is written "extracted core" below. signoff's own table writes such a figure as met "on the schematic", because part of the circuit is still a schematic.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b4e24fd, called run b4e24fd below, which runs `signoff run` on the six configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure all five analog cells (logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias) are simulated from their extracted layouts. Only the kit's logic cells in the benches (row inverters and phase buffers) come from their SPICE netlists, and the wire loads between the cells are the estimates of spice/logpv_readout.spice, because the readout and column are not assembled yet. signoff's own table writes a figure of signoff/column.toml as met "on the schematic", because of those kit cells.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
-| log_slope | 45 to 85 mV/decade | 56.7 to 71.0 mV/decade | ss_cold fast (least) | extracted core |
-| log_deviation | 12 mV or less | 1.30 mV | ss_cold fast | extracted core |
-| fpn_10p (sigma, 20 samples) | 3 mV or less | 0.88 mV | ff_hot slow | extracted core |
-| fpn_10n (sigma, 20 samples) | 3 mV or less | 1.12 mV | ff_hot slow | extracted core |
-| settle_fast | 1 us or less | 0.656 us | ss_cold | extracted core |
-| settle_slow | 10 us or less | 4.65 us | ss_cold | extracted core |
-| current_fast, iref included | 16 uA or less | 13.79 uA | tt | extracted core |
-| current_slow, iref included | 2.5 uA or less | 1.96 uA | tt | extracted core |
-| lag (stretch) | 5 mV or less | 0.088 mV | ss_cold | extracted core |
-| frame_read | 45 mV or more | 56.9 mV | ss_cold fast | extracted core, sequencer co-simulated |
-| column_read | 12 mV or less | 2.60 mV | tt | extracted core, sequencer co-simulated |
-| stability | 60 degrees or more | 84.3 degrees | ss_cold | extracted core |
+| log_slope | 45 to 85 mV/decade | 56.6 to 70.9 mV/decade | ss_cold fast (least) | every analog cell extracted |
+| log_deviation | 12 mV or less | 1.30 mV | ss_cold fast | every analog cell extracted |
+| fpn_10p (sigma, 20 samples) | 3 mV or less | 0.90 mV | ff_hot slow | every analog cell extracted |
+| fpn_10n (sigma, 20 samples) | 3 mV or less | 1.40 mV | ss_cold fast | every analog cell extracted |
+| settle_fast | 1 us or less | 0.683 us | ss_cold | every analog cell extracted |
+| settle_slow | 10 us or less | 4.84 us | ss_cold | every analog cell extracted |
+| current_fast, iref included | 16 uA or less | 13.78 uA | tt | every analog cell extracted |
+| current_slow, iref included | 2.5 uA or less | 1.96 uA | tt | every analog cell extracted |
+| lag (stretch) | 5 mV or less | 0.122 mV | ss_cold | every analog cell extracted |
+| frame_read | 45 mV or more | 55.5 mV | ss_cold fast | every analog cell extracted, sequencer co-simulated |
+| column_read | 12 mV or less | 2.52 mV | tt | every analog cell extracted, sequencer co-simulated |
+| stability | 60 degrees or more | 84.0 degrees | ss_cold | every analog cell extracted |
 | logic_reset | 0 unknowns | 0 | Icarus | RTL |
-| model_match | 5 mV or less | 1.12 mV | ss_cold slow | model against extracted core |
+| model_match | 5 mV or less | 1.18 mV | ss_cold | model against every analog cell extracted |
 | logic_bench | 0 failures | 0 | Icarus | RTL with the column model |
 | flow_violations | 0 | 0 | routed block | OpenROAD flow, sky130hd |
 | flow_setup | 0 ns or more | 9.87 ns | slow corner | OpenROAD flow, 50 MHz, 5% derate |
 | flow_hold | 0 ns or more | 0.104 ns | fast corner | OpenROAD flow, 50 MHz, 5% derate |
-| selection_kick (own row) | within 6 mV | 4.31 mV | ff_hot fast | extracted core |
-| valid_hold (own row) | within 2 mV | -1.32 mV | ss_cold slow | extracted core, sequencer co-simulated |
-| idle_read (own row) | 5 mV or less | 0.17 mV | tt | extracted core |
+| selection_kick (own row) | within 6 mV | 4.59 mV | ff_hot fast | every analog cell extracted |
+| valid_hold (own row) | within 2 mV | -1.29 mV | ss_cold slow | every analog cell extracted, sequencer co-simulated |
+| row_memory (own row) | within 2 mV | **3.52 mV, missed** | ss_cold fast | every analog cell extracted |
+| idle_read (own row) | 5 mV or less | 0.54 mV | tt | every analog cell extracted |
+| strip_width (own row, each readout cell) | 50 um or less | 49.8 um | logpv_sample_hold | layout |
 
-Other figures of the same run: the lowest output-side fold node in evaluation is 1.16 V (ss_cold fast), and the drift of an unselected 10 pA pixel while three brighter rows are read is under 0.013 mV. The model differs from the transistors by 0.67 mV at tt, 1.12 mV at ss_cold and 0.55 mV at ff_hot. The sequencer routed with 1289 cells (10,479 um2 of cells on a 34,518 um2 die), and its worst setup slack at the fast corner was 15.1 ns and its worst hold slack at the slow corner 0.291 ns.
+Other figures of the same run: the lowest output-side fold node in evaluation is 1.16 V (ss_cold fast), and the drift of an unselected 10 pA pixel while three brighter rows are read is at most 0.10 mV. The model differs from the transistors by 0.55 mV at tt, 1.18 mV at ss_cold and 0.97 mV at ff_hot. The sequencer routed with 1289 cells (10,479 um2 of cells on a 34,518 um2 die), and its worst setup slack at the fast corner was 15.1 ns and its worst hold slack at the slow corner 0.291 ns.
 
-All four configurations gave SIGNOFF PASS. The column configuration's three planted faults were caught: fault_phase_swap by log_slope (the output rises with light, down to -71.3 mV/decade), fault_follower_well by log_slope (5.1 mV/decade at ss_cold fast, and under 45 mV/decade at tt fast), and fault_phase_overlap by logic_bench (2811 failed checks). The layout fault fault_missing_via was caught by lvs in signoff/logpv_fpn.toml.
+The five cell configurations (logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias) gave SIGNOFF PASS, and every drawn cell passed the light-shield check. signoff/column.toml gave SIGNOFF OPEN: every row was met except row_memory, which stands in signoff/pending. A 10 pA row read just after a 10 nA row reads 3.52 mV higher than in ascending order at ss_cold in fast mode, because col starts its signal read from C_sig's level of the previous row and the 1 us auto-zero has not quite settled from the previous output (doc/notes/row-memory.rst). In slow mode, and at tt and ff_hot, the row holds.
 
-The follower-well fault also moves the model's fitted figures, as the model bench of run 458dbd5 (.ci/run on a clean clone of the merge before the fault was moved to log_slope) showed: at tt the fast follower gain's second-order term went from 0.00 to -0.91 /V and the slow follower gain from 0.96 to 0.84, and model_match read 10.4 mV at tt and 6.9 mV at ff_hot. At ss_cold the faulty readout's evaluation step had no exponential tail, so the model bench stopped with an error there, and signoff does not count a row that errors at one corner as the catch. The fault is therefore judged by log_slope (doc/design_review.rst, M2).
+The column configuration's three planted faults were caught: fault_phase_swap by log_slope (the output rises with light, down to -71.2 mV/decade), fault_follower_well by model_match (6.9, 10.4 and 16.8 mV at ff_hot, tt and ss_cold, against 5 mV), and fault_phase_overlap by logic_bench (2811 failed checks). The follower-well fault changes the pixel's schematic and its layout script alike, so that LVS matches and the extracted pixel carries it. The layout fault fault_missing_via was caught by lvs in signoff/logpv_fpn.toml.
 
-signoff/pending lists no open item. The CPU time of each bench run of run 07ba216 is in doc/cpu_time.rst. The whole of .ci/run took 21.2 minutes on 8 cores. signoff starts the benches in the order of the locked rows, so the 64-row column bench starts after the 120 FPN runs and is the longest path: it runs on ngspice's sparse solver (KLU), which took its analysis from 883 s to 609 s at tt, run alone, with the same reads.
+signoff/pending lists row_memory and the follower-load dummies of logpv_sample_hold, which still stand in guard rings of their own. The CPU time of each bench run of run b4e24fd is in doc/cpu_time.rst. The whole of .ci/run took 12.1 minutes on 8 cores.
 
 ## Drawn cells
 
-Each drawn cell is one Magic script in layout/, which places the kit's devices through Magic's sky130 generators and wires them by hand. Each has its own configuration (signoff/CELL.toml, kind analog), which lists all three drawn cells with their layouts and judges the cell's row on the extracted netlists. All three passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run 07ba216, with the verdict SIGNOFF PASS.
+Each drawn cell is one Magic script in layout/, which places the kit's devices through Magic's sky130 generators and wires them by hand. Each has its own configuration (signoff/CELL.toml, kind analog), which lists all five drawn cells with their layouts and judges the cell's row on the extracted netlists. All five passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run b4e24fd.
 
-| cell | area | wiring capacitance | row (worst of three corners) | picture |
-|---|---|---|---|---|
-| logpv_sample_hold | 4001 um2 | 283 fF | settle_fast 0.656 us | doc/figures/logpv_sample_hold.png |
-| logpv_fpn | 1693 um2 | 146 fF | settle_fast 0.656 us | doc/figures/logpv_fpn.png |
-| logpv_ota | 5275 um2 | 259 fF | stability 84.3 degrees | doc/figures/logpv_ota.png |
+| cell | width x height | area | wiring capacitance | row (worst of three corners) | picture |
+|---|---|---|---|---|---|
+| logpv_pixel | 25.0 x 16.0 um | 400 um2 | 39.6 fF | log_slope 56.7 to 70.9 mV/decade | doc/figures/logpv_pixel.png |
+| logpv_sample_hold | 49.8 x 115.2 um | 5740 um2 | 409 fF | settle_fast 0.684 us | doc/figures/logpv_sample_hold.png |
+| logpv_fpn | 48.9 x 45.0 um | 2201 um2 | 180 fF | settle_fast 0.684 us | doc/figures/logpv_fpn.png |
+| logpv_ota | 43.8 x 52.4 um | 2293 um2 | 311 fF | stability 84.0 degrees | doc/figures/logpv_ota.png |
+| logpv_bias | 84.0 x 16.5 um | 1386 um2 | 123 fF | settle_slow 4.83 us | doc/figures/logpv_bias.png |
 
-Areas and wiring capacitance are signoff's figures CELL.area_um2 and CELL.wiring_fF. The pictures are made by `make figures` (scripts/layout_figure.py) from the GDS that the scripts write.
+Areas, wiring capacitance and the widths of the readout cells are signoff's figures (CELL.area_um2, CELL.wiring_fF, CELL.width_um). The other sizes are the cells' boxes. The pictures are made by `make figures` (scripts/layout_figure.py) from the GDS that the scripts write.
 
-C_sig and C_dark are nine MIM units of 7.3 x 7.3 um each, in six interleaved columns of three, with C_dark's bottom plate on x and a metal1 vss sheet under the array. C_f is four units of the same MIM, so G = 9/4 x 1/2 = 1.125. The phase lines of the sample-and-hold run on the logic side, each beside its complement and at least 12 um from the array. The lines onto the floating hold nodes are kept apart and shielded, because in the valid window each fF from col or sig onto drk or x moves the output (doc/notes/crowbar-injection.rst). The OTA's input pair is common-centroid with dummies, and its fold sources, tail and bottom mirror are interdigitated rows of fingers. The layout fault fault_missing_via (one via1 left out of logpv_fpn's script) was caught by lvs in its configuration.
+Every cell is covered by one metal5 sheet on vss, at least 2 um past every diffusion and poly. The only openings are the pixels' light windows, 21.2 x 6.17 um each, a fill factor of 32.7% at the 25 x 16 um pitch. The window is reserved for the photodiode, which stays the bench model in every simulation. `make shield` (scripts/light_shield.py) fails on any diffusion or poly left open outside a window labelled light_window, and on a sheet that does not reach vss.
+
+The readout cells (logpv_sample_hold, logpv_fpn, logpv_ota) are each under 50 um wide and stack in one strip under a 50 um column pitch. C_sig and C_dark are nine MIM units of 7.3 x 7.3 um each, in six interleaved columns of three with a vss dummy column at each end. The array is drawn in a cell of its own and placed upright above the switch row (doc/notes/strip-array-turn.rst). C_f is four units of the same MIM, so G = 9/4 x 1/2 = 1.125, with dummy units on its left and above it. The lines onto the floating hold nodes are kept apart and shielded, because in the valid window each fF from col or sig onto drk or x moves the output (doc/notes/crowbar-injection.rst). The OTA's input pair is common-centroid with dummies, its fold sources stand in four interleaved rows and its tail in two. The pixel's follower has no guard ring, so that its n-well on s stays clear of the gate contact and pd (doc/notes/pixel-kick-crossing.rst). The bias generator's mirror units stand in one interdigitated row with dummies at its ends, its bias lines leaving on the edge that faces the readout strip.
 
 ## Crossings
 
-`make crossings` runs the short benches (transfer, settle, stability, frame and idle) once at the crossings of the ranges, outside CI: ss and ff at 1.62 V and 1.98 V, each at 0 C and 70 C, sf and fs at 1.62 V at both temperatures, and ss and ff with their passives reversed, all with the drawn cells extracted. The last run (commit d24a78c) met every row of those benches, the project's own rows included, at all fourteen crossings (doc/crossings.rst). The run before it missed two of the project's own rows: selection_kick gave 6.58 mV at sf, 1.62 V, 70 C in fast mode, and valid_hold -4.33 mV at ss, 1.62 V, 0 C with low capacitors in slow mode. Both were mended at their cause (doc/notes/selection-kick-crossing.rst and doc/notes/crowbar-injection.rst).
+`make crossings` runs the short benches (transfer, settle, stability, frame and idle) once at the crossings of the ranges, outside CI: ss and ff at 1.62 V and 1.98 V, each at 0 C and 70 C, sf and fs at 1.62 V at both temperatures, and ss and ff with their passives reversed. The last run (commit 1dcfa8d, all five cells extracted) met every row of those benches, the project's own rows included, at all fourteen crossings (doc/crossings.rst). The run before it, with the first drawing of the pixel, missed selection_kick at three crossings (7.83 mV at sf, 1.62 V, 70 C in fast mode), which was mended in the pixel's layout (doc/notes/pixel-kick-crossing.rst).
 
 ## Model
 
-model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog model of the column, written for the sequencer's bench in Icarus. It reads out = vcm - G g (V_oc + V_kick - I R_reset) + V_os, with the diode's open-circuit voltage over temperature, a selection kick that the diode drains within phi1, the reset switch's drop, and a follower and readout gain with a second-order term each. It follows each row's pd from its last reset, samples col at the phase edges, and settles out in evaluation with the slew rate and time constant of the mode. The model bench (scripts/model_bench.py, row model_match) fits every parameter at each corner from block simulations of the drawn and schematic cells (benches/model_pixel.sp, model_kick.sp, model_readout.sp), runs the model at the seven transfer points in both modes, and compares it with the transistor transfer of the same corner. model/params/tt.txt holds the typical parameters, and `make model-records` writes doc/model_records.rst from them.
+model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog model of the column, written for the sequencer's bench in Icarus. It reads out = vcm - G g (V_oc + V_kick - I R_reset) + V_os, with the diode's open-circuit voltage over temperature, a selection kick that the diode drains within phi1, the reset switch's drop, and a follower and readout gain with a second-order term each. It follows each row's pd from its last reset and samples col at the phase edges. out follows vcm plus its offset through phi2, as the auto-zeroed circuit does, and settles in evaluation from there with the slew rate and time constant of the mode. The model bench (scripts/model_bench.py, row model_match) fits every parameter at each corner from block simulations of the drawn cells (benches/model_pixel.sp, model_kick.sp, model_readout.sp, whose last evaluation is sampled every 10 ns for the settling fit), runs the model at the seven transfer points in both modes, and compares it with the transistor transfer of the same corner. model/params/tt.txt holds the typical parameters of run b4e24fd, and `make model-records` writes doc/model_records.rst from them. A unit test compares the model's out through phi2 and evaluation with a transistor waveform of the frame bench at tt (tests/cases/frame_wave_tt.txt).
 
 ## Ports of logpv_column
 
@@ -106,34 +112,35 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 
 ## Sequencer and flow
 
-The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window and the speed change. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame are checked for order and timing only. signoff's logic bench (`make -s logic-signoff`) runs this bench, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset. In run 07ba216, with the model's typical parameters, every check passed and no output was unknown after reset. In the bench's first run (`signoff sim signoff/column.toml logic` on commit 0d2ca5d) the reads lay within 0.004 mV of the law and the bench took 16 s. The planted fault fault_phase_overlap, with phi3 rising on the last cycle of the dark read, gave 2811 failed checks in run 07ba216.
+The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window and the speed change. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame are checked for order and timing only. signoff's logic bench (`make -s logic-signoff`) runs this bench, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset. In run b4e24fd, with the model's typical parameters, every check passed and no output was unknown after reset. In the bench's first run (`signoff sim signoff/column.toml logic` on commit 0d2ca5d) the reads lay within 0.004 mV of the law and the bench took 16 s. The planted fault fault_phase_overlap, with phi3 rising on the last cycle of the dark read, gave 2811 failed checks in run b4e24fd.
 
-`make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). In run 07ba216 the block routed with no violation, a worst setup slack of 9.872 ns (slow) and a worst hold slack of 0.104 ns (fast), and the flow itself took 328 s of wall time on two threads. The core is 25% full, because the router then needs fewer passes, and has a 4 um margin that keeps the pins clear of the power grid (doc/notes/flow-pin-strap-spacing.rst). doc/figures/logpv_sequencer.png shows the routed block (`make figures`).
+`make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). In run b4e24fd the block routed with no violation, a worst setup slack of 9.872 ns (slow) and a worst hold slack of 0.104 ns (fast), and the flow itself took 137 s of wall time on two threads. The core is 25% full, because the router then needs fewer passes, and has a 4 um margin that keeps the pins clear of the power grid (doc/notes/flow-pin-strap-spacing.rst). doc/figures/logpv_sequencer.png shows the routed block (`make figures`).
 
 ## Files
 
 | folder | contents |
 |---|---|
 | xschem | leaf cells: logpv_pixel, logpv_sample_hold, logpv_ota, logpv_fpn, logpv_bias |
-| layout | Magic scripts of the drawn cells: logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias |
+| layout | Magic scripts of the five drawn cells: logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias |
 | spice | logpv_readout and logpv_column, the bench photodiode, and the co-simulation harness of the sequencer |
 | rtl | logpv_sequencer and its co-simulation wrapper |
 | flow | the OpenROAD flow script of the sequencer, its configuration and constraints |
 | benches | ngspice testbenches, one a row group |
-| scripts | log fit, output steps and settling time of the benches, the column netlist writer, the CPU and crossings tables and the layout pictures |
+| scripts | log fit, output steps, settling time and row-order memory of the benches, the model bench, the light-shield check, the column netlist writer, the CPU and crossings tables, the datasheet tables and the layout pictures |
 | tests | unit tests of the scripts, the Icarus tests of the sequencer, test inputs and the planted faults |
 | signoff | the sign-off configurations, the locked limits and the list of open items |
 | crossings | the configuration of the crossings run, outside CI |
-| datasheet | the configuration of the noise estimate, outside CI |
+| datasheet | the configurations of the noise estimate and the speed-change deck, outside CI |
 | doc | the datasheet, the design review, the crossings and CPU tables, layout pictures and the notes on design failures |
 
 ## Building and checking
 
-The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 and the sky130A PDK under $PDK_ROOT. The layout pictures need a Python with KLayout's module, named by $PYTHON_EXE. The datasheet's plots need matplotlib for python3, installed here from PyPI with `pip install matplotlib` (or Debian's package python3-matplotlib). CI does not need it: the tests of the plot script read the run without plotting.
+The project needs the sign-off tool `signoff`, which judges what the project builds against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice 45 (with XSPICE and its vlnggen script), Verilator, xschem, Magic, Netgen, KLayout, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, Python 3 and the sky130A PDK under $PDK_ROOT. The light-shield check and the layout pictures need a Python with KLayout's module, named by $PYTHON_EXE (python3 with the klayout package from PyPI serves too, and .ci/run installs it where it is missing). The datasheet's plots need matplotlib for python3, installed here from PyPI with `pip install matplotlib` (or Debian's package python3-matplotlib). CI does not need it: the tests of the plot script read the run without plotting.
 
 ```
 make demo       # reads a frame at typical and prints the outputs
-make check      # what CI runs: netlists, layouts, co-simulation libraries, tests, then signoff run on every configuration
+make check      # what CI runs: netlists, layouts, co-simulation libraries, tests, the light-shield check, then signoff run on every configuration
+make shield     # the light-shield check on every drawn GDS
 make flow       # the sequencer through the OpenROAD flow, with its violations and slack
 make figures    # layout pictures in doc/figures, from build/layout and build/flow
 make crossings  # every short bench at the crossings of the corners, into doc/crossings.rst (outside CI)
