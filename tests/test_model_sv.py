@@ -111,6 +111,20 @@ class ColumnModel(unittest.TestCase):
         self.assertIn("slow_kick", self.run_model(missing_name).stdout)
 
 
+def run_bench(test, bench_file, arguments=()):
+    """A testbench of tests/model around the column model with the typical parameters, compiled and run in Icarus."""
+    with tempfile.TemporaryDirectory() as folder:
+        bench = Path(folder) / "bench.vvp"
+        sources = [ROOT / "model/logpv_column.sv", ROOT / "tests/model" / bench_file]
+        result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(bench)] + [str(path) for path in sources],
+                                capture_output=True, text=True)
+        test.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        result = subprocess.run(["vvp", "-n", str(bench), f"+logpv_params={ROOT / 'model/params/tt.txt'}", *arguments],
+                                capture_output=True, text=True)
+    test.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+    return result
+
+
 def crossings(times, volts, level=0.9):
     """Times at which a phase crosses level, each with its direction."""
     found = []
@@ -135,15 +149,7 @@ class Waveform(unittest.TestCase):
         self.assertEqual([kind for _, kind in phi3], ["down", "up", "down"])
         edges = {"park_start": phi2[0][0], "park_end": phi2[1][0], "dark_start": phi2[2][0], "dark_end": phi2[3][0],
                  "evaluate_start": phi3[1][0], "evaluate_end": phi3[2][0], "stop": times[-1]}
-        with tempfile.TemporaryDirectory() as folder:
-            bench = Path(folder) / "wave.vvp"
-            sources = [ROOT / "model/logpv_column.sv", ROOT / "tests/model/logpv_column_model_wave_tb.sv"]
-            result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(bench)] + [str(path) for path in sources],
-                                    capture_output=True, text=True)
-            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-            result = subprocess.run(["vvp", "-n", str(bench), f"+logpv_params={ROOT / 'model/params/tt.txt'}"]
-                                    + [f"+{name}={round(value)}" for name, value in edges.items()], capture_output=True, text=True)
-        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        result = run_bench(self, "logpv_column_model_wave_tb.sv", [f"+{name}={round(value)}" for name, value in edges.items()])
         model = {round(float(words[1])): float(words[2]) for words in
                  (line.split() for line in result.stdout.splitlines()) if words and words[0] == "out_at"}
         self.assertEqual(len(model), len(times))
@@ -161,15 +167,7 @@ class Waveform(unittest.TestCase):
 
 class Phases(unittest.TestCase):
     def test_phase_lengths_and_overlap(self):
-        with tempfile.TemporaryDirectory() as folder:
-            bench = Path(folder) / "phases.vvp"
-            sources = [ROOT / "model/logpv_column.sv", ROOT / "tests/model/logpv_column_model_phases_tb.sv"]
-            result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(bench)] + [str(path) for path in sources],
-                                    capture_output=True, text=True)
-            self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-            result = subprocess.run(["vvp", "-n", str(bench), f"+logpv_params={ROOT / 'model/params/tt.txt'}"],
-                                    capture_output=True, text=True)
-        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        result = run_bench(self, "logpv_column_model_phases_tb.sv")
         gaps = {name: measure.read_figure(result.stdout, f"{name}_mv")
                 for name in ["nominal_10n", "nominal_10p", "early_read", "cut_phi3", "overlap", "short_phi1"]}
         self.assertLess(abs(gaps["nominal_10n"]), 2)
