@@ -194,7 +194,7 @@ SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 
 
 The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table). The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, checks the row order, the phases, the park step, the valid window and the speed change, and holds each read within 2 mV of the model's law.
 
-valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (-3.86 mV for a 10 nA row at tt, from benches/speed_change.sp with the sample-and-hold, FPN stage and OTA extracted, outside CI).
+valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (-3.86 mV for a 10 nA row at tt, from benches/speed_change.sp on commit b4b5f8d with all five cells extracted, outside CI).
 
 The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of |run|:
 

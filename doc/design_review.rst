@@ -146,7 +146,7 @@ Two cases came up while the model, the sequencer's bench around it and the plant
      - minor
      - valid also falls on the clock at which fast_q changes (doc/notes/valid-speed-change.rst).
      - logic_bench (the checker fails a valid window that spans a change of speed)
-     - fixed in the RTL, logic_bench met. On the transistors out moved by -3.86 mV within 60 us after fast_q fell, for a 10 nA row read in fast mode at tt (benches/speed_change.sp, signoff sim datasheet/speed_change.toml speed_change --corner tt, with the sample-and-hold, FPN stage and OTA extracted)
+     - fixed in the RTL, logic_bench met. On the transistors out moved by -3.86 mV within 60 us after fast_q fell, for a 10 nA row read in fast mode at tt (benches/speed_change.sp, signoff sim datasheet/speed_change.toml speed_change --corner tt on commit b4b5f8d, all five cells extracted)
    * - M2
      - With the follower's n-well on vss, the faulty readout at ss_cold gives the model bench an evaluation step with no exponential tail, so the bench stops there with an error and model_match, which fails at tt and ff_hot, cannot count as the row that catches the fault.
      - minor
