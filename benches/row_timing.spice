@@ -1,8 +1,8 @@
 * row timing of the sequencer, in 10 MHz cycles, for benches that drive the column from sources
 .param tclk=100n tedge=1n
-.param cyc_phi1={fast > 0.5 ? 15 : 150}
+.param cyc_phi1={fast > 0.5 ? 20 : 150}
 .param cyc_gap1={fast > 0.5 ? 1 : 5}
-.param cyc_phi2={fast > 0.5 ? 10 : 100}
+.param cyc_phi2={fast > 0.5 ? 16 : 100}
 .param cyc_gap2={fast > 0.5 ? 1 : 5}
 .param cyc_phi3={fast > 0.5 ? 11 : 115}
 .param cyc_gap3={fast > 0.5 ? 1 : 5}

@@ -84,9 +84,9 @@ module logpv_column_tb;
         void'($value$plusargs("vdd=%f", vdd));
         fast_q = fast != 0;
 
-        cycles_phi1 = fast_q ? 15 : 150;
+        cycles_phi1 = fast_q ? 20 : 150;
         cycles_gap1 = fast_q ? 1 : 5;
-        cycles_phi2 = fast_q ? 10 : 100;
+        cycles_phi2 = fast_q ? 16 : 100;
         cycles_gap2 = fast_q ? 1 : 5;
         cycles_phi3 = fast_q ? 11 : 115;
         row_time = (cycles_phi1 + cycles_gap1 + cycles_phi2 + cycles_gap2 + cycles_phi3 + cycles_gap1) * CLOCK;

@@ -72,9 +72,9 @@ module logpv_sequencer #(
 
     always_comb begin
         if (fast_q) begin
-            signal_cycles   = STEP_BITS'(15);
+            signal_cycles   = STEP_BITS'(20);
             gap_cycles      = STEP_BITS'(1);
-            dark_cycles     = STEP_BITS'(10);
+            dark_cycles     = STEP_BITS'(16);
             evaluate_cycles = STEP_BITS'(11);
             valid_delay     = STEP_BITS'(11);
         end else begin

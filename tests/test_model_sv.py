@@ -88,7 +88,7 @@ class ColumnModel(unittest.TestCase):
     def test_kick_decays_with_light(self):
         plain = self.reads(CASES / "model_params_ideal.txt")
         kicked = self.reads(self.params(fast_kick=0.01))
-        # 10 pA on 80 fF decays over 207 us and keeps nearly all of 10 mV through a 1.5 us phi1; 10 nA keeps none
+        # 10 pA on 80 fF decays over 207 us and keeps nearly all of 10 mV through a 2 us phi1; 10 nA keeps none
         self.assertAlmostEqual(plain[0] - kicked[0], 0.0099, delta=0.0001)
         self.assertLess(abs(plain[6] - kicked[6]), 1e-5)
         self.assertGreater(plain[4] - kicked[4], 0.002)
@@ -172,7 +172,7 @@ class Phases(unittest.TestCase):
                 for name in ["nominal_10n", "nominal_10p", "early_read", "cut_phi3", "overlap", "short_phi1"]}
         self.assertLess(abs(gaps["nominal_10n"]), 2)
         self.assertLess(abs(gaps["nominal_10p"]), 2)
-        # 4 us after its reset a 10 pA pd has barely left the dark level, and the overlap overwrites the signal
+        # 5 us after its reset a 10 pA pd has barely left the dark level, and the overlap overwrites the signal
         self.assertGreater(gaps["early_read"], 100)
         self.assertGreater(gaps["overlap"], 100)
         self.assertGreater(gaps["cut_phi3"], 2)

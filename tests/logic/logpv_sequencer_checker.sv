@@ -31,7 +31,7 @@ module logpv_sequencer_checker #(
 
     // expected step lengths
     function automatic int signal_length();
-        return fast_q ? 15 : 150;
+        return fast_q ? 20 : 150;
     endfunction
 
     function automatic int gap_length();
@@ -39,7 +39,7 @@ module logpv_sequencer_checker #(
     endfunction
 
     function automatic int dark_length();
-        return fast_q ? 10 : 100;
+        return fast_q ? 16 : 100;
     endfunction
 
     function automatic int evaluate_length();

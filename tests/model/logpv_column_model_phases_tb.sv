@@ -31,10 +31,10 @@ module logpv_column_model_phases_tb;
         rst_row[row] = 1;
         phi2 = 1;
         if (overlap) begin
-            #(9 * CLOCK) phi3 = 1;
+            #(15 * CLOCK) phi3 = 1;
             #(CLOCK) phi2 = 0;
         end else begin
-            #(10 * CLOCK) phi2 = 0;
+            #(16 * CLOCK) phi2 = 0;
             #(CLOCK);
             phi3 = 1;
         end
@@ -52,7 +52,7 @@ module logpv_column_model_phases_tb;
         #(CLOCK);
         park = 1;
         phi2 = 1;
-        #(10 * CLOCK) phi2 = 0;
+        #(16 * CLOCK) phi2 = 0;
         park = 0;
         #(CLOCK);
     endtask
@@ -70,22 +70,22 @@ module logpv_column_model_phases_tb;
         #(10 * CLOCK);
 
         park_column();
-        read_row(0, 15, 11, 0, value);
+        read_row(0, 20, 11, 0, value);
         show("nominal_10n", value, 1e-8);
-        read_row(1, 15, 11, 0, value);
+        read_row(1, 20, 11, 0, value);
         show("nominal_10p", value, 1e-11);
 
-        // the 10 pA row again, 4 us after its reset
-        read_row(1, 15, 11, 0, value);
+        // the 10 pA row again, 5 us after its reset
+        read_row(1, 20, 11, 0, value);
         show("early_read", value, 1e-11);
 
         // evaluation cut to 2 cycles after a 10 pA read
-        read_row(3, 15, 11, 0, value);
-        read_row(2, 15, 2, 0, value);
+        read_row(3, 20, 11, 0, value);
+        read_row(2, 20, 2, 0, value);
         show("cut_phi3", value, 1e-9);
 
         // phi3 rises a cycle before phi2 falls
-        read_row(5, 15, 11, 1, value);
+        read_row(5, 20, 11, 1, value);
         show("overlap", value, 1e-11);
 
         // signal read cut to 2 cycles at 1 nA, so more of the kick is left
