@@ -82,7 +82,8 @@ doc/model_records.rst: model/params/tt.txt model/logpv_column.sv model/logpv_col
 	python3 scripts/model_records.py --params model/params/tt.txt --out $@
 
 demo: all
-	signoff sim signoff/column.toml frame --corner tt
+	signoff sim signoff/column.toml frame --corner tt --out build/demo
+	@python3 scripts/demo_table.py build/demo
 
 clean:
 	rm -rf build spec

@@ -1,19 +1,50 @@
-Row-to-row memory at ss_cold
-============================
+Row-to-row memory in fast mode
+==============================
 
-The row-order bench reads the seven transfer rows in ascending, descending and alternating order and compares each read with the ascending read at the same photocurrent. At tt the largest difference was 1.80 mV and at ff_hot 1.02 mV, but at ss_cold in fast mode a 10 pA row read just after a 10 nA row differed by +3.63 mV, and in descending order the 10 pA row, read last after 31.6 pA, by +2.17 mV (signoff sim of row_order at each corner, sample-and-hold, FPN stage, OTA and bias generator extracted, pixel from its schematic).
+The row-order bench reads the seven transfer rows in ascending, descending and alternating order and compares each read with the ascending read at the same photocurrent (row_memory, within 2 mV). With a fast row of 15 signal and 10 dark cycles it missed at ss_cold: a 10 pA row read just after a 10 nA row differed by +3.52 mV, and the 10 pA row read last in descending order by +2.06 mV. Slow mode, tt and ff_hot met the row.
 
-Cause: two parts were found. Between rows col holds the last dark level, while C_sig holds the crowbar level of the previous row, halfway between its signal and its dark level. At phi1, S1 shares the two, so col starts higher after a bright row. The selected follower then moves its source to the 10 pA level, and its gate capacitance carries part of that swing onto the floating pd, where a 10 pA diode keeps it through the 1.5 us of a fast phi1. The second part is the auto-zero, which in fast mode has not quite settled from the previous row's output when phi2 falls (Attempts, below).
+Where the memory sits
+---------------------
 
-The row was not mended. A larger pd capacitor would divide the kick but would push the log settling after reset at ss past the 5 ms frame. Sharing col with C_sig during evaluation would change the readout gain with the column's capacitance. row_memory stays open in signoff/pending.
+benches/row_nodes.sp prints col, the selected pixel's s and pd, sig, drk, vbp_load, x and out at the end of each phase of the 10 pA read, in each order (configuration studies/row_memory.toml, outside CI, `signoff sim studies/row_memory.toml row_nodes --corner ss_cold --at fast=1`, every cell extracted). The 10 pA row stands in slot 1 of the ascending order (after the park), in slot 7 of the descending order (after 31.6 pA) and in slot 2 of the alternating order (after 10 nA). Levels in V, at ss_cold in fast mode with the old timing:
 
-Attempts
---------
+============ ============ =========== =========== =========== =========== ===========
+order        sig, drk     pd          sig         col         x           out
+             before phi1  end phi1    end phi1    end phi2    end phi2    evaluation
+============ ============ =========== =========== =========== =========== ===========
+ascending    0.7923       0.325259    1.10256     0.792492    0.899772    0.554557
+descending   0.9624       0.325246    1.10288     0.794127    0.899573    0.556640
+alternating  1.0257       0.325257    1.10298     0.795193    0.899445    0.558077
+============ ============ =========== =========== =========== =========== ===========
 
-Three runs at ss_cold in fast mode looked for the part of each cause, outside CI.
+The readout gives out = vcm - G (sig - drk) - (1 + G) dx, where dx is the error of x at the end of the auto-zero and G = 1.125, so each node's part of the miss is:
 
-- The row-order bench itself (signoff sim of row_order at ss_cold, fast, on commit 3035535): the 10 pA read differs by +3.63 mV after a 10 nA row in alternating order and by +2.17 mV read last in descending order.
-- A copy of the bench in which the park row was selected with phi1 for the first three cycles of every row, and the pixel's select delayed by those three cycles, so that col and C_sig start every signal read from the park's dark level: the descending 10 pA read moved from +2.17 to +1.63 mV. That run was stopped before its alternating order finished, because its park pulses also overlapped the frame's own park. The start level of col is therefore only part of the memory.
-- The bench with x and out printed at the end of every auto-zero: x at the end of phi2 follows the previous row's output, 0.89977 V after the park and 0.89943 V after the 10 nA row in ascending order, and 0.89965 V after the 10 nA row against 0.89957 V after the 31.6 pA row in descending order. In fast mode phi2 lasts 1 us, and the OTA in unity feedback has not quite settled from the previous row's output. An error on x at the end of auto-zero reaches out multiplied by 1 + C_dark / C_f, about 3.25, so the 0.2 mV between the two 10 pA reads of descending and ascending order gives about 0.65 mV of the 2 mV. In slow mode phi2 lasts 10 us and every slow read met the row.
+=========================================== ============ =============
+node                                        descending   alternating
+=========================================== ============ =============
+pd at the end of phi1 (selection kick)      0.00 mV      0.00 mV
+vbp_load                                    0.00 mV      0.00 mV
+sig at the end of phi1 (times -G)           -0.36 mV     -0.47 mV
+drk at the end of phi2 (times G)            +1.92 mV     +3.18 mV
+x at the end of phi2 (times -(1 + G))       +0.43 mV     +0.70 mV
+sum                                         +1.99 mV     +3.41 mV
+measured                                    +2.08 mV     +3.52 mV
+=========================================== ============ =============
 
-Both parts need a change of the row timing (a park step before each signal read, or a longer fast phi2) or more current in the OTA's fast mode, where 13.8 uA of the 16 uA limit is already used.
+The kick left on pd is the same in every order to 0.013 mV, because it depends on s's start and end levels and not on col's. The node that carries the previous row is C_dark's top plate. The crowbar leaves drk at the previous row's mid level (0.79 V after the park, 1.03 V after a 10 nA row). At phi2, S2 joins it to col, and the selected follower must pull col and C_dark down to the dark level. Near the end that follower runs at the load current, and col and C_dark settle with a time constant of about 0.27 us, so the 1 us dark read left 1.6 to 2.7 mV that depended on the previous row's light. The tail of drk also pulled x through C_dark at the end of the auto-zero, which is the x part. The earlier explanation, col's start level at phi1, accounts only for the smaller sig part.
+
+Fix
+---
+
+The fast row is now 20 signal and 16 dark cycles (5.0 us a row instead of 3.9 us), in the sequencer, its checker, benches/row_timing.spice and the model's testbenches. Slow mode keeps its timing. Each attempt was a run of row_order at ss_cold in fast mode (`signoff sim`) with the timing of benches/row_timing.spice changed. The first tried two dark-read lengths side by side:
+
+========================== ================================================================
+fast timing                largest difference from the ascending read
+========================== ================================================================
+15 signal, 13 dark         +1.28 mV (10 nA read after the park)
+15 signal, 16 dark         +1.84 mV (10 nA read after the park)
+18 signal, 14 dark         +0.76 mV (10 pA read after 10 nA)
+20 signal, 16 dark         -0.31 mV at ss_cold, +0.19 mV at tt, +0.13 mV at ff_hot
+========================== ================================================================
+
+With the dark read lengthened alone, the 10 nA read in the first slot became the worst. After the park, col and C_sig both start at the dark level and the load current must lift them the whole way to the 10 nA signal, so the signal read needs more time too. Its part had partly cancelled the dark read's part with the old timing. With 20 and 16 cycles every read of every order lies within 0.31 mV of the ascending read, inside the design target of 0.5 mV. The node table with the new timing shows col at the end of phi2 within 0.18 mV and x within 0.015 mV across the three orders.
