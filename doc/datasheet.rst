@@ -5,7 +5,7 @@ logpv_column is one column of 64 logarithmic photoreceptors with its readout, fo
 
     out = vcm - G (V_sig - V_dark),  G = (C_dark / C_f) C_sig / (C_sig + C_dark) = 1.125
 
-The column runs in a fast mode (3.9 us a row, about 14 uA) or a slow mode (38 us a row, about 2 uA), chosen by one pin. The logpv_sequencer block drives the rows and the three column phases from a 10 MHz clock.
+The column runs in a fast mode (5.0 us a row, about 14 uA) or a slow mode (38 us a row, about 2 uA), chosen by one pin. The logpv_sequencer block drives the rows and the three column phases from a 10 MHz clock.
 
 Every figure in this manual names the run that made it and says whether it comes from the schematic, the extracted layout or the model. "Extracted" means that all five analog cells (logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias) were simulated from their extracted layouts. The kit's logic cells in the benches (the row inverters and the phase buffers) come from their SPICE netlists, and the wire loads between the cells are the estimates of spice/logpv_readout.spice. The results below come from |run|, a run of ``.ci/run`` on a clean clone that calls ``signoff run`` on every configuration in signoff/.
 
@@ -150,16 +150,16 @@ Each frame takes the requested speed, parks the column line with the dummy row a
 =============================================== ============ =============
 step                                            fast         slow
 =============================================== ============ =============
-sel[k] and phi1 (signal read, load on)          15           150
+sel[k] and phi1 (signal read, load on)          20           150
 gap                                             1            5
-rst_row[k] and phi2 (dark read, auto-zero)      10           100
+rst_row[k] and phi2 (dark read, auto-zero)      16           100
 gap, then sel[k] and rst_row[k] fall            1            5
 phi3 (evaluation)                               11           115
 gap before the next row's phi1                  1            5
-row                                             39 (3.9 us)  380 (38 us)
+row                                             50 (5.0 us)  380 (38 us)
 =============================================== ============ =============
 
-valid rises 11 cycles (fast) or 110 cycles (slow) into phi3, when out is settled, and falls when the next phi2 rises. An ADC may sample out at any time while valid is high, and row gives the row that is on out. A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle. A pixel is exposed for one frame between its reset and its next read.
+valid rises 11 cycles (fast) or 110 cycles (slow) into phi3, when out is settled, and falls when the next phi2 rises. An ADC may sample out at any time while valid is high, and row gives the row that is on out. The fast reads are long enough for col and C_dark to settle from whatever row came before, so a read does not depend on the light of the previous row (row_memory, doc/notes/row-memory.rst). A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle. A pixel is exposed for one frame between its reset and its next read.
 
 Sequencer
 ---------

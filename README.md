@@ -102,13 +102,13 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 
 | step (cycles) | fast | slow |
 |---|---|---|
-| sel and phi1 (signal read, load on) | 15 | 150 |
+| sel and phi1 (signal read, load on) | 20 | 150 |
 | gap | 1 | 5 |
-| rst and phi2 (dark read, auto-zero, load on) | 10 | 100 |
+| rst and phi2 (dark read, auto-zero, load on) | 16 | 100 |
 | gap, then sel and rst fall | 1 | 5 |
 | phi3 (evaluation), valid after 11 or 110 cycles | 11 | 115 |
 | gap | 1 | 5 |
-| row | 39 (3.9 us) | 380 (38 us) |
+| row | 50 (5.0 us) | 380 (38 us) |
 
 ## Sequencer and flow
 
