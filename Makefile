@@ -78,7 +78,7 @@ datasheet:
 # outside CI: the column model's long records, from the committed typical parameters
 model-records: doc/model_records.rst
 
-doc/model_records.rst: model/params/tt.txt model/logpv_column.sv model/logpv_column_tb.sv scripts/model_records.py
+doc/model_records.rst: model/params/tt.txt model/logpv_column.sv tests/model/logpv_column_tb.sv scripts/model_records.py
 	python3 scripts/model_records.py --params model/params/tt.txt --out $@
 
 demo: all

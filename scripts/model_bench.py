@@ -22,7 +22,7 @@ OPEN_TEMPS = [0, 27, 50, 70]
 PD_TOP = 0.6
 PD_SLOTS = 7
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2"]
-MODEL_SOURCES = ["model/logpv_column.sv", "model/logpv_column_tb.sv"]
+MODEL_SOURCES = ["model/logpv_column.sv", "tests/model/logpv_column_tb.sv"]
 NGSPICE_TIMEOUT = 900
 ANALYSIS_TIMES = []
 

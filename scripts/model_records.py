@@ -12,7 +12,7 @@ import measure  # noqa: E402
 import model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["model/logpv_column.sv", "model/logpv_column_tb.sv"]
+SOURCES = ["model/logpv_column.sv", "tests/model/logpv_column_tb.sv"]
 SLOPE_MIN, SLOPE_MAX, DEVIATION_MAX = 45.0, 85.0, 12.0
 TEMPS = [0, 27, 50, 70]
 WIDE_TEMPS = [0, 27, 70]
@@ -117,9 +117,9 @@ def records(params, build):
         "=============",
         "",
         "These records run the column model (model/logpv_column.sv) in Icarus with its transfer testbench",
-        "(model/logpv_column_tb.sv), which reads each row on the second frame with the row timing of the",
-        "transfer bench. They are too long for CI and are not transistor results. The parameters are those of",
-        f"model/params/tt.txt, whose first line reads: {source}.",
+        "(tests/model/logpv_column_tb.sv), which reads each row on the second frame with the row timing of",
+        "the transfer bench. They are too long for CI and are not transistor results. The parameters are",
+        f"those of model/params/tt.txt, whose first line reads: {source}.",
         "Only the diode law carries temperature in the model, so away from 27 C the follower, readout, kick",
         "and reset figures stay at their typical-corner values. Each status judges the figure against the",
         f"specification's limits for log_slope ({SLOPE_MIN:g} to {SLOPE_MAX:g} mV/decade) and log_deviation",

@@ -33,7 +33,7 @@ class ColumnModel(unittest.TestCase):
         cls.folder = tempfile.TemporaryDirectory()
         cls.work = Path(cls.folder.name)
         cls.bench = cls.work / "model.vvp"
-        sources = [ROOT / "model/logpv_column.sv", ROOT / "model/logpv_column_tb.sv", ROOT / "rtl/logpv_sequencer.sv"]
+        sources = [ROOT / "model/logpv_column.sv", ROOT / "tests/model/logpv_column_tb.sv", ROOT / "rtl/logpv_sequencer.sv"]
         result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(cls.bench)] + [str(path) for path in sources],
                                 capture_output=True, text=True)
         if result.returncode != 0 or result.stderr.strip():
