@@ -11,6 +11,7 @@ module logpv_column_model #(
     input  logic        phi2,
     input  logic        phi3,
     input  logic        fast_q,
+    input  logic        power_down,
     input  real         iph [64],
     input  real         vdd,
     input  real         temp_c,
@@ -206,7 +207,7 @@ module logpv_column_model #(
 
     // column: the most conducting selected follower pulls col, and col holds while the load is off
     real col, sampled, top, reference, target;
-    bit  last_phi1, last_phi2, last_phi3;
+    bit  last_phi1, last_phi2, last_phi3, last_power_down;
 
     function automatic real column_level(input int mode);
         real level;
@@ -295,9 +296,15 @@ module logpv_column_model #(
         signal = 2.0 * (top - reference);
         target = (phi2 || last_phi2) ? vcm + readout_offset[mode] : readout(signal, mode);
 
-        // out follows x through the auto-zero, evaluates from there, and holds between
-        if (phi2 || last_phi2 || phi3 || last_phi3) begin
-            if (last_phi2 || last_phi3)
+        // out follows x through the auto-zero, evaluates from there, and holds between. In power-down
+        // the pull-down holds out on vss, and out starts from there as power_down falls.
+        if (power_down) begin
+            out = 0.0;
+            from_level = out;
+            from_time = $realtime;
+            goal = target;
+        end else if (phi2 || last_phi2 || phi3 || last_phi3) begin
+            if ((last_phi2 || last_phi3) && !last_power_down)
                 out = clamp(trajectory($realtime));
             from_level = out;
             from_time = $realtime;
@@ -307,18 +314,19 @@ module logpv_column_model #(
         last_phi1 = phi1;
         last_phi2 = phi2;
         last_phi3 = phi3;
+        last_power_down = power_down;
     endtask
 
     always begin
         @(moved);
-        while ((phi2 || phi3) && (out - goal > SETTLED || goal - out > SETTLED)) begin
+        while ((phi2 || phi3) && !power_down && (out - goal > SETTLED || goal - out > SETTLED)) begin
             #(SETTLE_STEP);
-            if (phi2 || phi3)
+            if ((phi2 || phi3) && !power_down)
                 out = clamp(trajectory($realtime));
         end
     end
 
-    always @(sel or rst_row or park or phi1 or phi2 or phi3 or fast_q)
+    always @(sel or rst_row or park or phi1 or phi2 or phi3 or fast_q or power_down)
         update();
 
     // a reset holds pd at the drop of the photocurrent through the switch, and pd rises from there
@@ -378,13 +386,14 @@ module logpv_column_model #(
         top = col;
         reference = col;
         target = vcm + readout_offset[fast_q ? 1 : 0];
-        out = target;
+        out = power_down === 1'b1 ? 0.0 : target;
         goal = target;
-        from_level = target;
+        from_level = out;
         from_time = 0;
         last_phi1 = phi1;
         last_phi2 = phi2;
         last_phi3 = phi3;
+        last_power_down = power_down;
         loaded = 1;
     end
 

@@ -179,5 +179,32 @@ class Phases(unittest.TestCase):
         self.assertLess(gaps["short_phi1"], -0.5)
 
 
+
+class PowerDown(unittest.TestCase):
+    def test_out_on_vss_then_wakes_to_the_same_reads(self):
+        result = run_bench(self, "logpv_column_model_power_down_tb.sv")
+        figure = lambda name: measure.read_figure(result.stdout, name)
+        params = {words[0]: float(words[1]) for words in
+                  (line.split() for line in (ROOT / "model/params/tt.txt").read_text().splitlines())
+                  if len(words) == 2 and not words[0].startswith("#")}
+        auto_zero = params["vcm"] + params["fast_readout_offset"]
+
+        # out holds the last read until power_down rises, then stays on vss
+        self.assertGreater(figure("held_out"), 0.3)
+        self.assertEqual(figure("down_out"), 0.0)
+        self.assertEqual(figure("down_largest_mv"), 0.0)
+
+        # 200 ns after power_down falls out is still slewing up from vss
+        expected = evaluated(auto_zero, 0.0, params["fast_settle_tau"], params["fast_slew_rate"], 200e-9)
+        self.assertAlmostEqual(figure("wake_200ns_out"), expected, delta=1e-4)
+        self.assertLess(figure("wake_200ns_out"), 0.7 * auto_zero)
+        self.assertAlmostEqual(figure("wake_end_out"), auto_zero, delta=1e-5)
+
+        for name in ["before_10n", "before_10p", "after_10n", "after_10p"]:
+            self.assertLess(abs(figure(f"{name}_mv")), 2, name)
+        self.assertAlmostEqual(figure("after_10n_mv"), figure("before_10n_mv"), delta=0.01)
+        self.assertAlmostEqual(figure("after_10p_mv"), figure("before_10p_mv"), delta=0.01)
+
+
 if __name__ == "__main__":
     unittest.main()

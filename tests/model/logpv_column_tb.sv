@@ -14,6 +14,7 @@ module logpv_column_tb;
     logic        phi2 = 0;
     logic        phi3 = 1;
     logic        fast_q = 1;
+    logic        power_down = 0;
     real         iph [64];
     real         vdd = 1.8;
     real         temp_c = 27.0;
