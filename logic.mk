@@ -8,21 +8,22 @@ LOGIC_MODEL := model/logpv_column.sv
 LOGIC_COLUMN_TB := $(LOGIC_CHECKER) tests/logic/logpv_column_tb.sv
 LOGIC_COSIM := build/cosim/logpv_drive_frame.so build/cosim/logpv_drive_column.so
 
-# bench variants: rows, frame cycles, settle cycles, frames
-LOGIC_VARIANT_short := 4 2500 200 3
-LOGIC_VARIANT_overrun := 3 100 7 3
-LOGIC_VARIANT_no_settle := 1 300 0 2
-LOGIC_VARIANT_default := 64 50000 200 1
+# bench variants: rows, frame cycles, settle cycles, wake-up cycles, frames
+LOGIC_VARIANT_short := 4 2500 200 300 3
+LOGIC_VARIANT_overrun := 3 100 7 5 3
+LOGIC_VARIANT_no_settle := 1 300 0 0 2
+LOGIC_VARIANT_default := 64 50000 200 1000 1
 LOGIC_VARIANTS := short overrun no_settle default
 
-# rows, frame cycles, settle cycles, frames a speed
-LOGIC_COLUMN := 64 50000 200 1
+# rows, frame cycles, settle cycles, wake-up cycles, frames a speed
+LOGIC_COLUMN := 64 50000 200 1000 1
 
 # what signoff's logic bench runs: the bench around the model, the short variants and the reset test
 LOGIC_SIGNOFF := build/logic/column.vvp $(patsubst %,build/logic/bench_%.vvp,short overrun no_settle) build/logic/reset.vvp
 
 logic_params = -P logpv_sequencer_tb.ROWS=$(word 1,$(1)) -P logpv_sequencer_tb.FRAME_CYCLES=$(word 2,$(1)) \
-	-P logpv_sequencer_tb.SETTLE_CYCLES=$(word 3,$(1)) -P logpv_sequencer_tb.FRAMES=$(word 4,$(1))
+	-P logpv_sequencer_tb.SETTLE_CYCLES=$(word 3,$(1)) -P logpv_sequencer_tb.WAKE_CYCLES=$(word 4,$(1)) \
+	-P logpv_sequencer_tb.FRAMES=$(word 5,$(1))
 column_params = $(subst logpv_sequencer_tb.,logpv_column_tb.,$(call logic_params,$(1)))
 
 .PHONY: logic-test logic-lint logic-bench logic-column logic-reset logic-build logic-signoff cosim

@@ -3,7 +3,8 @@
 module logpv_sequencer #(
     parameter int ROWS = 64,
     parameter int FRAME_CYCLES = 50000,
-    parameter int SETTLE_CYCLES = 200
+    parameter int SETTLE_CYCLES = 200,
+    parameter int WAKE_CYCLES = 1000
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -17,15 +18,20 @@ module logpv_sequencer #(
     output logic        phi3,
     output logic        fast_q,
     output logic [5:0]  row,
-    output logic        valid
+    output logic        valid,
+    output logic        power_down
 );
 
-    localparam int STEP_BITS = $clog2(SETTLE_CYCLES > 150 ? SETTLE_CYCLES + 1 : 151);
+    localparam int LONGEST_WAIT = SETTLE_CYCLES > WAKE_CYCLES ? SETTLE_CYCLES : WAKE_CYCLES;
+    localparam int STEP_BITS = $clog2(LONGEST_WAIT > 150 ? LONGEST_WAIT + 1 : 151);
     localparam int FRAME_BITS = $clog2(FRAME_CYCLES + 1);
     localparam logic [5:0] LAST_ROW = 6'(ROWS - 1);
 
     typedef enum logic [3:0] {
+        POWER_DOWN,
+        WAKE,
         IDLE,
+        DOWN_GAP,
         SETTLE,
         PARK_LEAD,
         PARK_DARK,
@@ -93,14 +99,18 @@ module logpv_sequencer #(
     logic [FRAME_BITS-1:0] frame_count;
     logic [5:0]            row_index;
     logic                  step_done;
+    logic                  running;
     logic                  frame_due;
     logic                  speed_change;
 
-    assign frame_due    = run_sync[1] && (frame_count >= FRAME_BITS'(FRAME_CYCLES - 1));
+    assign running      = run_sync[1];
+    assign frame_due    = running && (frame_count >= FRAME_BITS'(FRAME_CYCLES - 1));
     assign speed_change = fast_sync[1] != fast_q;
 
     always_comb begin
         case (step)
+            WAKE:         step_done = count == STEP_BITS'(WAKE_CYCLES - 1);
+            DOWN_GAP:     step_done = count == gap_cycles - 1'b1;
             SETTLE:       step_done = count == STEP_BITS'(SETTLE_CYCLES - 1);
             PARK_LEAD:    step_done = count == gap_cycles - 1'b1;
             PARK_DARK:    step_done = count == dark_cycles - 1'b1;
@@ -118,11 +128,20 @@ module logpv_sequencer #(
     always_comb begin
         step_next = step;
         case (step)
+            POWER_DOWN:
+                if (running && WAKE_CYCLES > 0)
+                    step_next = WAKE;
+                else if (running)
+                    step_next = PARK_LEAD;
+            WAKE:         if (step_done) step_next = PARK_LEAD;
             IDLE:
-                if (frame_due && speed_change && SETTLE_CYCLES > 0)
+                if (!running)
+                    step_next = DOWN_GAP;
+                else if (frame_due && speed_change && SETTLE_CYCLES > 0)
                     step_next = SETTLE;
                 else if (frame_due)
                     step_next = PARK_LEAD;
+            DOWN_GAP:     if (step_done) step_next = POWER_DOWN;
             SETTLE:       if (step_done) step_next = PARK_LEAD;
             PARK_LEAD:    if (step_done) step_next = PARK_DARK;
             PARK_DARK:    if (step_done) step_next = PARK_GAP;
@@ -137,13 +156,18 @@ module logpv_sequencer #(
                 else if (step_done)
                     step_next = EVALUATE_GAP;
             EVALUATE_GAP: if (step_done) step_next = SIGNAL;
-            default:      step_next = IDLE;
+            default:      step_next = POWER_DOWN;
         endcase
     end
 
+    // a frame starts where it is due, or as power_down falls, and takes the requested speed there
+    logic frame_start;
+
+    assign frame_start = (step == IDLE && frame_due) || (step == POWER_DOWN && running);
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            step        <= IDLE;
+            step        <= POWER_DOWN;
             count       <= '0;
             frame_count <= FRAME_BITS'(FRAME_CYCLES - 1);
             row_index   <= '0;
@@ -152,15 +176,15 @@ module logpv_sequencer #(
             step  <= step_next;
             count <= step_next != step ? '0 : count + 1'b1;
 
-            if (step == IDLE && frame_due)
+            if (frame_start)
                 frame_count <= '0;
             else if (frame_count < FRAME_BITS'(FRAME_CYCLES - 1))
                 frame_count <= frame_count + 1'b1;
 
-            if (step == IDLE && frame_due)
+            if (frame_start)
                 fast_q <= fast_sync[1];
 
-            if (step == IDLE && frame_due)
+            if (frame_start)
                 row_index <= '0;
             else if (step == EVALUATE && step_next == EVALUATE_GAP)
                 row_index <= row_index + 1'b1;
@@ -180,6 +204,7 @@ module logpv_sequencer #(
         evaluate_high = 1'b0;
         case (step_next)
             IDLE, SETTLE, EVALUATE: evaluate_high = 1'b1;
+            POWER_DOWN, WAKE:       dark_read = 1'b1;
             PARK_DARK:              dark_read = 1'b1;
             SIGNAL, SIGNAL_GAP:     row_selected = 1'b1;
             DARK: begin
@@ -195,24 +220,27 @@ module logpv_sequencer #(
         endcase
     end
 
+    // Reset holds the column powered down with phi2 high, so that x is tied to out. A reset
+    // asserted inside a frame raises phi2 as phi1 or phi3 falls, with no gap, and loses that read.
     always_ff @(posedge clk or negedge reset_n) begin
-        // every phase is low in reset, and phi3 rises on the first clock of idle
         if (!reset_n) begin
-            sel     <= '0;
-            rst_row <= '0;
-            park    <= 1'b0;
-            phi1    <= 1'b0;
-            phi2    <= 1'b0;
-            phi3    <= 1'b0;
-            row     <= '0;
-            valid   <= 1'b0;
+            sel        <= '0;
+            rst_row    <= '0;
+            park       <= 1'b0;
+            phi1       <= 1'b0;
+            phi2       <= 1'b1;
+            phi3       <= 1'b0;
+            row        <= '0;
+            valid      <= 1'b0;
+            power_down <= 1'b1;
         end else begin
-            sel     <= row_selected ? 64'd1 << row_index : '0;
-            rst_row <= row_reset ? 64'd1 << row_index : '0;
-            park    <= step_next == PARK_DARK;
-            phi1    <= step_next == SIGNAL;
-            phi2    <= dark_read;
-            phi3    <= evaluate_high;
+            sel        <= row_selected ? 64'd1 << row_index : '0;
+            rst_row    <= row_reset ? 64'd1 << row_index : '0;
+            park       <= step_next == PARK_DARK;
+            phi1       <= step_next == SIGNAL;
+            phi2       <= dark_read;
+            phi3       <= evaluate_high;
+            power_down <= step_next == POWER_DOWN;
 
             // valid also falls as the speed changes, because out moves with the bias while phi3 is high
             if (step == EVALUATE && count == valid_delay - 1'b1) begin

@@ -5,6 +5,7 @@ module logpv_column_tb;
     parameter int  ROWS = 64;
     parameter int  FRAME_CYCLES = 50000;
     parameter int  SETTLE_CYCLES = 200;
+    parameter int  WAKE_CYCLES = 1000;
     parameter int  FRAMES = 2;
     parameter real TEMP_C = 27.0;
     parameter real VDD = 1.8;
@@ -24,6 +25,7 @@ module logpv_column_tb;
     logic        fast_q;
     logic [5:0]  row;
     logic        valid;
+    logic        power_down;
     real         iph [64];
     real         vdd = VDD;
     real         temp_c = TEMP_C;
@@ -32,17 +34,19 @@ module logpv_column_tb;
     logpv_sequencer #(
         .ROWS(ROWS),
         .FRAME_CYCLES(FRAME_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .WAKE_CYCLES(WAKE_CYCLES)
     ) dut (.*);
 
     logpv_column_model #(.ROWS(ROWS)) column (
-        .sel, .rst_row, .park, .phi1, .phi2, .phi3, .fast_q, .iph, .vdd, .temp_c, .out
+        .sel, .rst_row, .park, .phi1, .phi2, .phi3, .fast_q, .power_down, .iph, .vdd, .temp_c, .out
     );
 
     logpv_sequencer_checker #(
         .ROWS(ROWS),
         .FRAME_CYCLES(FRAME_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .WAKE_CYCLES(WAKE_CYCLES)
     ) monitor (.*);
 
     always #50 clk = ~clk;
@@ -54,7 +58,8 @@ module logpv_column_tb;
 
     // Each read is held to the model's law when valid rises and on its last cycle. The law holds
     // for a row reset a whole frame before its signal read, so the first frame after the
-    // sequencer's own reset is read but not held to it.
+    // sequencer's own reset is read but not held to it. The first frame after a power-down is
+    // held like any other, because run stays low for a frame period and the rows have settled.
     int   reads = 0;
     int   reads_slow = 0;
     int   reads_held = 0;
@@ -125,14 +130,28 @@ module logpv_column_tb;
         wait (monitor.frames_done == FRAMES);
         repeat (ROWS / 2 + 1) @(posedge phi1);
         fast = 1'b0;
-        wait (monitor.frames_done == 2 * FRAMES + 1);
+
+        // run falls halfway through the last slow frame, and rises a frame period into the
+        // power-down with fast requested, so that the first frame after the wake-up is fast
+        wait (monitor.frames_done == 2 * FRAMES);
+        repeat (ROWS / 2 + 1) @(posedge phi1);
+        run = 1'b0;
+        @(posedge power_down);
+        repeat (FRAME_CYCLES) @(posedge clk);
+        fast = 1'b1;
+        run = 1'b1;
+        wait (monitor.frames_done == 2 * FRAMES + 2);
         @(posedge valid);
         repeat (2) @(posedge clk);
 
-        if (reads != (2 * FRAMES + 1) * ROWS || reads_slow != FRAMES * ROWS || reads_held != 2 * FRAMES * ROWS)
+        if (reads != (2 * FRAMES + 2) * ROWS || reads_slow != FRAMES * ROWS ||
+            reads_held != (2 * FRAMES + 1) * ROWS)
             monitor.fail($sformatf("%0d reads, %0d of them slow and %0d held to the law, expected %0d, %0d and %0d",
-                                   reads, reads_slow, reads_held, (2 * FRAMES + 1) * ROWS, FRAMES * ROWS,
-                                   2 * FRAMES * ROWS));
+                                   reads, reads_slow, reads_held, (2 * FRAMES + 2) * ROWS, FRAMES * ROWS,
+                                   (2 * FRAMES + 1) * ROWS));
+        if (monitor.power_downs != 1 || monitor.wakes != 2)
+            monitor.fail($sformatf("%0d power-downs and %0d wake-ups, expected 1 and 2", monitor.power_downs,
+                                   monitor.wakes));
         $display("reads = %0d", reads);
         $display("reads_held = %0d", reads_held);
         $display("worst_read_error_mv = %.3f", worst_error * 1e3);
@@ -141,7 +160,7 @@ module logpv_column_tb;
     end
 
     initial begin
-        #(64'd100 * (FRAME_CYCLES + SETTLE_CYCLES + 1000) * (2 * FRAMES + 3));
+        #(64'd100 * (FRAME_CYCLES + SETTLE_CYCLES + WAKE_CYCLES + 1000) * (2 * FRAMES + 5));
         monitor.fail("test timed out");
         $display("failures = %0d", monitor.failures);
         $finish;

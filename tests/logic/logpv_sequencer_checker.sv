@@ -3,7 +3,8 @@
 module logpv_sequencer_checker #(
     parameter int ROWS = 4,
     parameter int FRAME_CYCLES = 2500,
-    parameter int SETTLE_CYCLES = 200
+    parameter int SETTLE_CYCLES = 200,
+    parameter int WAKE_CYCLES = 1000
 ) (
     input logic        clk,
     input logic        rst_n,
@@ -17,7 +18,8 @@ module logpv_sequencer_checker #(
     input logic        phi3,
     input logic        fast_q,
     input logic [5:0]  row,
-    input logic        valid
+    input logic        valid,
+    input logic        power_down
 );
 
     int failures = 0;
@@ -51,7 +53,7 @@ module logpv_sequencer_checker #(
     endfunction
 
     // checker state
-    logic        prev_phi1, prev_phi2, prev_phi3, prev_park, prev_valid, prev_fast_q;
+    logic        prev_phi1, prev_phi2, prev_phi3, prev_park, prev_valid, prev_fast_q, prev_power_down;
     logic [63:0] prev_sel, prev_rst_row;
     logic [5:0]  prev_row;
     int          last_phase_cycle;
@@ -61,36 +63,48 @@ module logpv_sequencer_checker #(
     int          expected_row;
     int          evaluated_row;
     bit          in_frame;
-    bit          waking;
     bit          started;
     int          frame_start;
     int          frame_end;
+    int          boundary;
     bit          speed_changed;
     int          speed_change_cycle;
     int          run_low_cycle;
+    int          run_high_cycle;
+    bit          held_down;
+    bit          waking;
+    int          wake_start;
     int          frames_done = 0;
+    int          power_downs = 0;
+    int          wakes = 0;
     int          rows_read;
 
+    // the state that reset leaves: powered down with phi2 high
     task automatic clear_checker();
         prev_phi1 = 1'b0;
-        prev_phi2 = 1'b0;
-        prev_phi3 = 1'b1;
+        prev_phi2 = 1'b1;
+        prev_phi3 = 1'b0;
         prev_park = 1'b0;
         prev_valid = 1'b0;
         prev_fast_q = 1'b0;
+        prev_power_down = 1'b1;
         prev_sel = '0;
         prev_rst_row = '0;
         prev_row = '0;
-        last_phase_cycle = -100;
-        last_phase = 3;
+        last_phase_cycle = cycle;
+        last_phase = 2;
         valid_due = -1;
         expected_row = 0;
         evaluated_row = -1;
         in_frame = 1'b0;
-        waking = 1'b1;
         started = 1'b0;
         speed_changed = 1'b0;
-        run_low_cycle = cycle;
+        held_down = 1'b1;
+        waking = 1'b0;
+        frame_end = cycle;
+        // the reset synchroniser holds the sequencer two cycles past the release
+        run_low_cycle = cycle + 2;
+        run_high_cycle = cycle;
     endtask
 
     initial clear_checker();
@@ -106,19 +120,44 @@ module logpv_sequencer_checker #(
         cycle++;
 
         if (!rst_n) begin
-            if (sel !== '0 || rst_row !== '0 || park !== 1'b0 || phi1 !== 1'b0 || phi2 !== 1'b0 ||
-                phi3 !== 1'b0 || fast_q !== 1'b0 || valid !== 1'b0)
+            if (sel !== '0 || rst_row !== '0 || park !== 1'b0 || phi1 !== 1'b0 || phi2 !== 1'b1 ||
+                phi3 !== 1'b0 || fast_q !== 1'b0 || valid !== 1'b0 || power_down !== 1'b1)
                 fail("outputs not at their reset values during reset");
             clear_checker();
-        end else if (waking) begin
-            if (sel != '0 || rst_row != '0 || park || phi1 || phi2 || valid || fast_q)
-                fail("activity before the sequencer is idle after reset");
-            if (phi3)
-                waking = 1'b0;
-            run_low_cycle = run ? run_low_cycle : cycle;
         end else begin
             if (!run)
                 run_low_cycle = cycle;
+            else
+                run_high_cycle = cycle;
+
+            // power-down: phi2 alone, entered from idle a gap after phi3 and left only with run high
+            if (power_down && (!phi2 || phi1 || phi3 || park || sel != '0 || rst_row != '0 || valid))
+                fail($sformatf("power-down with phi1 %b phi2 %b phi3 %b park %b valid %b sel %h rst_row %h",
+                               phi1, phi2, phi3, park, valid, sel, rst_row));
+            if (power_down && in_frame)
+                fail("power-down inside a frame");
+            if (power_down && !prev_power_down) begin
+                power_downs++;
+                held_down = 1'b1;
+                if (!(phi2 && !prev_phi2))
+                    fail("power_down rose without phi2");
+                if (cycle - run_low_cycle > 3 + gap_length())
+                    fail("power_down rose while run was high");
+            end
+            if (power_down && prev_power_down && cycle - run_low_cycle > 3)
+                fail("power-down with run high");
+            if (!power_down && prev_power_down) begin
+                wakes++;
+                waking = 1'b1;
+                wake_start = cycle;
+                speed_changed = 1'b0;
+                check_frame_start(cycle);
+            end
+            if (!power_down && !in_frame && !waking && !speed_changed && phi3 && cycle > frame_end &&
+                cycle - run_high_cycle > 3)
+                fail("idle with run low and not powered down");
+            if (waking && (phi1 || phi3 || sel != '0 || rst_row != '0 || valid))
+                fail("activity in the wake-up wait");
 
             // phase exclusion and separation
             phases_high = phi1 + phi2 + phi3;
@@ -172,11 +211,25 @@ module logpv_sequencer_checker #(
                     fail("valid still high at phi2");
                 if (cycle - last_phase_cycle - 1 != gap_length())
                     fail($sformatf("gap before phi2 is %0d", cycle - last_phase_cycle - 1));
-                if (!in_frame) begin
+                if (!in_frame && power_down) begin
+                    if (park)
+                        fail("park in power-down");
+                end else if (!in_frame) begin
                     if (!park)
                         fail("phi2 between frames without park");
                     if (sel != '0 || rst_row != '0)
                         fail("row lines high during park");
+                    if (waking) begin
+                        if (cycle - wake_start != WAKE_CYCLES + gap_length())
+                            fail($sformatf("park %0d cycles after power_down fell, expected %0d",
+                                           cycle - wake_start, WAKE_CYCLES + gap_length()));
+                        waking = 1'b0;
+                    end else begin
+                        check_frame_start(speed_changed ? boundary - SETTLE_CYCLES : boundary);
+                        if (speed_changed && boundary - speed_change_cycle != SETTLE_CYCLES)
+                            fail($sformatf("bias settled for %0d cycles", boundary - speed_change_cycle));
+                        speed_changed = 1'b0;
+                    end
                     in_frame = 1'b1;
                     expected_row = 0;
                     rows_read = 0;
@@ -188,20 +241,29 @@ module logpv_sequencer_checker #(
                 end
             end
             if (!phi2 && prev_phi2) begin
-                if (cycle - phi2_rise != dark_length())
+                if (held_down && (!waking || cycle - wake_start != WAKE_CYCLES))
+                    fail($sformatf("phi2 fell %0d cycles after power_down, expected %0d", cycle - wake_start,
+                                   WAKE_CYCLES));
+                else if (!held_down && cycle - phi2_rise != dark_length())
                     fail($sformatf("phi2 lasted %0d", cycle - phi2_rise));
+                held_down = 1'b0;
                 if (park)
                     fail("park outlasts phi2");
             end
 
-            // speed pin
+            // speed pin, taken at a frame boundary or as power_down falls
             if (fast_q != prev_fast_q) begin
-                if (in_frame || !prev_phi3 || !phi3 && SETTLE_CYCLES != 0)
-                    fail("fast_q changed inside a frame");
+                if (prev_power_down && !power_down) begin
+                    if (in_frame)
+                        fail("fast_q changed inside a frame");
+                end else begin
+                    if (in_frame || !prev_phi3 || !phi3 && SETTLE_CYCLES != 0)
+                        fail("fast_q changed inside a frame");
+                    speed_changed = 1'b1;
+                    speed_change_cycle = cycle;
+                end
                 if (fast_q != fast)
                     fail("fast_q differs from the requested speed");
-                speed_changed = 1'b1;
-                speed_change_cycle = cycle;
             end
 
             // evaluation
@@ -224,15 +286,13 @@ module logpv_sequencer_checker #(
                     frames_done++;
                 end
             end
+            // a fall between frames leads to the park or to power-down
             if (!phi3 && prev_phi3) begin
                 if (in_frame) begin
                     if (cycle - phi3_rise != evaluate_length())
                         fail($sformatf("phi3 lasted %0d", cycle - phi3_rise));
                 end else begin
-                    check_frame_start(speed_changed ? cycle - SETTLE_CYCLES : cycle);
-                    if (speed_changed && cycle - speed_change_cycle != SETTLE_CYCLES)
-                        fail($sformatf("bias settled for %0d cycles", cycle - speed_change_cycle));
-                    speed_changed = 1'b0;
+                    boundary = cycle;
                 end
             end
 
@@ -262,6 +322,7 @@ module logpv_sequencer_checker #(
             prev_park = park;
             prev_valid = valid;
             prev_fast_q = fast_q;
+            prev_power_down = power_down;
             prev_sel = sel;
             prev_rst_row = rst_row;
             prev_row = row;

@@ -5,6 +5,7 @@ module logpv_sequencer_reset_tb;
     parameter int ROWS = 4;
     parameter int FRAME_CYCLES = 600;
     parameter int SETTLE_CYCLES = 20;
+    parameter int WAKE_CYCLES = 30;
 
     logic        clk = 1'b0;
     logic        clock_on = 1'b0;
@@ -20,21 +21,23 @@ module logpv_sequencer_reset_tb;
     logic        fast_q;
     logic [5:0]  row;
     logic        valid;
+    logic        power_down;
 
     logpv_sequencer #(
         .ROWS(ROWS),
         .FRAME_CYCLES(FRAME_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .WAKE_CYCLES(WAKE_CYCLES)
     ) dut (.*);
 
     always #50 if (clock_on) clk = ~clk;
 
-    localparam int WIDTH = 64 + 64 + 5 + 6 + 1;
+    localparam int WIDTH = 64 + 64 + 5 + 6 + 2;
 
     logic [WIDTH-1:0] outputs;
     logic [WIDTH-1:0] unknown = '0;
 
-    assign outputs = {sel, rst_row, park, phi1, phi2, phi3, fast_q, row, valid};
+    assign outputs = {sel, rst_row, park, phi1, phi2, phi3, fast_q, row, valid, power_down};
 
     task automatic sample();
         for (int i = 0; i < WIDTH; i++)
@@ -65,6 +68,18 @@ module logpv_sequencer_reset_tb;
         end
         fast = 1'b0;
         repeat (2 * FRAME_CYCLES + 2 * ROWS * 380) begin
+            @(negedge clk);
+            sample();
+        end
+
+        // through a power-down and the next wake-up
+        run = 1'b0;
+        repeat (FRAME_CYCLES + ROWS * 380) begin
+            @(negedge clk);
+            sample();
+        end
+        run = 1'b1;
+        repeat (FRAME_CYCLES + WAKE_CYCLES) begin
             @(negedge clk);
             sample();
         end
