@@ -2,11 +2,12 @@
 
 // ngspice's Verilator shim reads at most 31 bits a port, msb first, so the
 // lines leave in five 31-bit vectors: sel[63:0], rst_row[63:0], park, phi1,
-// phi2, phi3, fast_q, valid, then zeros
+// phi2, phi3, fast_q, valid, power_down, then zeros
 module logpv_sequencer_cosim #(
     parameter int ROWS = 64,
     parameter int FRAME_CYCLES = 50000,
     parameter int SETTLE_CYCLES = 200,
+    parameter int WAKE_CYCLES = 1000,
     parameter int HALF_PERIOD_NS = 50
 ) (
     input  logic [1:0]  request,
@@ -28,12 +29,13 @@ module logpv_sequencer_cosim #(
 
     logic [63:0] sel;
     logic [63:0] rst_row;
-    logic park, phi1, phi2, phi3, fast_q, valid;
+    logic park, phi1, phi2, phi3, fast_q, valid, power_down;
 
     logpv_sequencer #(
         .ROWS(ROWS),
         .FRAME_CYCLES(FRAME_CYCLES),
-        .SETTLE_CYCLES(SETTLE_CYCLES)
+        .SETTLE_CYCLES(SETTLE_CYCLES),
+        .WAKE_CYCLES(WAKE_CYCLES)
     ) sequencer (
         .clk,
         .rst_n,
@@ -47,7 +49,8 @@ module logpv_sequencer_cosim #(
         .phi3,
         .fast_q,
         .row(),
-        .valid
+        .valid,
+        .power_down
     );
 
     logic [154:0] lines;
@@ -64,6 +67,7 @@ module logpv_sequencer_cosim #(
         lines[131] = phi3;
         lines[132] = fast_q;
         lines[133] = valid;
+        lines[134] = power_down;
         for (int i = 0; i < 31; i++) begin
             lines_0[30 - i] = lines[i];
             lines_1[30 - i] = lines[31 + i];

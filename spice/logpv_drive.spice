@@ -3,7 +3,7 @@
 * like a parameter (vdd) into a brace expression beyond the 99th node of an instance
 
 .subckt logpv_drive_frame vdd vss run fast sel0 sel1 sel2 sel3 rst0 rst1 rst2 rst3 park phi1 phi2 phi3
-+ fast_q valid
++ fast_q valid power_down
 
 * requests in
 arequest [run fast] [run_d fast_d] request_in
@@ -25,14 +25,14 @@ asequencer [run_d fast_d] [ sel0_d sel1_d sel2_d sel3_d sel4_open sel5_open sel6
 + rst44_open rst45_open rst46_open rst47_open rst48_open rst49_open rst50_open rst51_open rst52_open
 + rst53_open rst54_open rst55_open rst56_open rst57_open rst58_open rst59_open rst60_open rst61_open
 + rst62_open rst63_open park_d phi1_d phi2_d phi3_d fast_q_d valid_d
-+ spare0 spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 spare10 spare11 spare12 spare13 spare14 spare15 spare16 spare17 spare18 spare19 spare20 ] sequencer
++ power_down_d spare0 spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 spare10 spare11 spare12 spare13 spare14 spare15 spare16 spare17 spare18 spare19 ] sequencer
 * ngspice lower-cases this line, so the project path must have no capitals
 .model sequencer d_cosim simulation="$ROOT/build/cosim/logpv_drive_frame.so" delay=1e-10
 
 * lines out through kit inverters
 aline [ sel0_d sel1_d sel2_d sel3_d rst0_d rst1_d rst2_d rst3_d park_d phi1_d phi2_d phi3_d fast_q_d
-+ valid_d ] [ sel0_in sel1_in sel2_in sel3_in rst0_in rst1_in rst2_in rst3_in park_in phi1_in
-+ phi2_in phi3_in fast_q_in valid_in ] line_out
++ valid_d power_down_d ] [ sel0_in sel1_in sel2_in sel3_in rst0_in rst1_in rst2_in rst3_in park_in
++ phi1_in phi2_in phi3_in fast_q_in valid_in power_down_in ] line_out
 * the bridge inverts, so that a two-transistor kit inverter can drive each line
 .model line_out dac_bridge(out_low={vdd} out_high=0 out_undef={0.5*vdd} input_load=1e-15 t_rise=2e-10 t_fall=2e-10)
 xdriver_sel0 sel0_in vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
@@ -49,6 +49,7 @@ xdriver_phi2 phi2_in vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_1
 xdriver_phi3 phi3_in vss vss vdd vdd phi3 sky130_fd_sc_hd__inv_1
 xdriver_fast_q fast_q_in vss vss vdd vdd fast_q sky130_fd_sc_hd__inv_1
 xdriver_valid valid_in vss vss vdd vdd valid sky130_fd_sc_hd__inv_1
+xdriver_power_down power_down_in vss vss vdd vdd power_down sky130_fd_sc_hd__inv_1
 .ends logpv_drive_frame
 
 .subckt logpv_drive_column vdd vss run fast sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11
@@ -59,7 +60,7 @@ xdriver_valid valid_in vss vss vdd vdd valid sky130_fd_sc_hd__inv_1
 + rst14 rst15 rst16 rst17 rst18 rst19 rst20 rst21 rst22 rst23 rst24 rst25 rst26 rst27 rst28 rst29
 + rst30 rst31 rst32 rst33 rst34 rst35 rst36 rst37 rst38 rst39 rst40 rst41 rst42 rst43 rst44 rst45
 + rst46 rst47 rst48 rst49 rst50 rst51 rst52 rst53 rst54 rst55 rst56 rst57 rst58 rst59 rst60 rst61
-+ rst62 rst63 park phi1 phi2 phi3 fast_q valid
++ rst62 rst63 park phi1 phi2 phi3 fast_q valid power_down
 
 * requests in
 arequest [run fast] [run_d fast_d] request_in
@@ -78,7 +79,7 @@ asequencer [run_d fast_d] [ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel
 + rst43_d rst44_d rst45_d rst46_d rst47_d rst48_d rst49_d rst50_d rst51_d rst52_d rst53_d rst54_d
 + rst55_d rst56_d rst57_d rst58_d rst59_d rst60_d rst61_d rst62_d rst63_d park_d phi1_d phi2_d
 + phi3_d fast_q_d valid_d
-+ spare0 spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 spare10 spare11 spare12 spare13 spare14 spare15 spare16 spare17 spare18 spare19 spare20 ] sequencer
++ power_down_d spare0 spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 spare10 spare11 spare12 spare13 spare14 spare15 spare16 spare17 spare18 spare19 ] sequencer
 * ngspice lower-cases this line, so the project path must have no capitals
 .model sequencer d_cosim simulation="$ROOT/build/cosim/logpv_drive_column.so" delay=1e-10
 
@@ -94,19 +95,19 @@ aline [ sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d sel8_d sel9_d se
 + rst33_d rst34_d rst35_d rst36_d rst37_d rst38_d rst39_d rst40_d rst41_d rst42_d rst43_d rst44_d
 + rst45_d rst46_d rst47_d rst48_d rst49_d rst50_d rst51_d rst52_d rst53_d rst54_d rst55_d rst56_d
 + rst57_d rst58_d rst59_d rst60_d rst61_d rst62_d rst63_d park_d phi1_d phi2_d phi3_d fast_q_d
-+ valid_d ] [ sel0_in sel1_in sel2_in sel3_in sel4_in sel5_in sel6_in sel7_in sel8_in sel9_in
-+ sel10_in sel11_in sel12_in sel13_in sel14_in sel15_in sel16_in sel17_in sel18_in sel19_in sel20_in
-+ sel21_in sel22_in sel23_in sel24_in sel25_in sel26_in sel27_in sel28_in sel29_in sel30_in sel31_in
-+ sel32_in sel33_in sel34_in sel35_in sel36_in sel37_in sel38_in sel39_in sel40_in sel41_in sel42_in
-+ sel43_in sel44_in sel45_in sel46_in sel47_in sel48_in sel49_in sel50_in sel51_in sel52_in sel53_in
-+ sel54_in sel55_in sel56_in sel57_in sel58_in sel59_in sel60_in sel61_in sel62_in sel63_in rst0_in
-+ rst1_in rst2_in rst3_in rst4_in rst5_in rst6_in rst7_in rst8_in rst9_in rst10_in rst11_in rst12_in
-+ rst13_in rst14_in rst15_in rst16_in rst17_in rst18_in rst19_in rst20_in rst21_in rst22_in rst23_in
-+ rst24_in rst25_in rst26_in rst27_in rst28_in rst29_in rst30_in rst31_in rst32_in rst33_in rst34_in
-+ rst35_in rst36_in rst37_in rst38_in rst39_in rst40_in rst41_in rst42_in rst43_in rst44_in rst45_in
-+ rst46_in rst47_in rst48_in rst49_in rst50_in rst51_in rst52_in rst53_in rst54_in rst55_in rst56_in
-+ rst57_in rst58_in rst59_in rst60_in rst61_in rst62_in rst63_in park_in phi1_in phi2_in phi3_in
-+ fast_q_in valid_in ] line_out
++ valid_d power_down_d ] [ sel0_in sel1_in sel2_in sel3_in sel4_in sel5_in sel6_in sel7_in sel8_in
++ sel9_in sel10_in sel11_in sel12_in sel13_in sel14_in sel15_in sel16_in sel17_in sel18_in sel19_in
++ sel20_in sel21_in sel22_in sel23_in sel24_in sel25_in sel26_in sel27_in sel28_in sel29_in sel30_in
++ sel31_in sel32_in sel33_in sel34_in sel35_in sel36_in sel37_in sel38_in sel39_in sel40_in sel41_in
++ sel42_in sel43_in sel44_in sel45_in sel46_in sel47_in sel48_in sel49_in sel50_in sel51_in sel52_in
++ sel53_in sel54_in sel55_in sel56_in sel57_in sel58_in sel59_in sel60_in sel61_in sel62_in sel63_in
++ rst0_in rst1_in rst2_in rst3_in rst4_in rst5_in rst6_in rst7_in rst8_in rst9_in rst10_in rst11_in
++ rst12_in rst13_in rst14_in rst15_in rst16_in rst17_in rst18_in rst19_in rst20_in rst21_in rst22_in
++ rst23_in rst24_in rst25_in rst26_in rst27_in rst28_in rst29_in rst30_in rst31_in rst32_in rst33_in
++ rst34_in rst35_in rst36_in rst37_in rst38_in rst39_in rst40_in rst41_in rst42_in rst43_in rst44_in
++ rst45_in rst46_in rst47_in rst48_in rst49_in rst50_in rst51_in rst52_in rst53_in rst54_in rst55_in
++ rst56_in rst57_in rst58_in rst59_in rst60_in rst61_in rst62_in rst63_in park_in phi1_in phi2_in
++ phi3_in fast_q_in valid_in power_down_in ] line_out
 * the bridge inverts, so that a two-transistor kit inverter can drive each line
 .model line_out dac_bridge(out_low={vdd} out_high=0 out_undef={0.5*vdd} input_load=1e-15 t_rise=2e-10 t_fall=2e-10)
 xdriver_sel0 sel0_in vss vss vdd vdd sel0 sky130_fd_sc_hd__inv_1
@@ -243,4 +244,5 @@ xdriver_phi2 phi2_in vss vss vdd vdd phi2 sky130_fd_sc_hd__inv_1
 xdriver_phi3 phi3_in vss vss vdd vdd phi3 sky130_fd_sc_hd__inv_1
 xdriver_fast_q fast_q_in vss vss vdd vdd fast_q sky130_fd_sc_hd__inv_1
 xdriver_valid valid_in vss vss vdd vdd valid sky130_fd_sc_hd__inv_1
+xdriver_power_down power_down_in vss vss vdd vdd power_down sky130_fd_sc_hd__inv_1
 .ends logpv_drive_column
