@@ -104,7 +104,9 @@ module logpv_sequencer_tb;
         run = 1'b1;
         wait_frames(2);
 
-        // run falls in the wake-up wait, and the frame that the wake-up began still completes
+        // Run falls in the wake-up wait, and the frame that the wake-up began still completes. Run
+        // stays high for a cycle past the fall of power_down even with no wait, because the checker
+        // fails a frame start with run seen low in the last three cycles.
         wait (monitor.frames_done == frames_before + 7);
         run = 1'b0;
         @(posedge power_down);
