@@ -22,7 +22,7 @@ Block diagram
                                           ^               +--> logpv_ota ---+
                                           |                    (inn = x, inp = vcm)
    iref (100 nA), fast_q ----------> logpv_bias -----------------^
-   run, fast --> logpv_sequencer --> sel, rst_row, park, phi1, phi2, phi3, fast_q, row, valid
+   run, fast --> logpv_sequencer --> sel, rst_row, park, phi1, phi2, phi3, fast_q, row, valid, power_down
 
 The pixel contains the follower, a select switch (CMOS pair) between the follower's source and the column line, a sel-driven switch in the follower's drain, an nfet_g5v0d10v5 reset switch across the diode and a 5.75 x 5.75 um MIM capacitor on pd. An unselected pixel is isolated from the column line. The column load is switched on only while phi1 or phi2 is high, so between reads the line holds the last dark level. Before each frame the sequencer selects the dummy row (park), whose follower gate is on vss, together with phi2, to set the line to the dark level.
 
@@ -145,7 +145,7 @@ The pixel and column part is dominated by the bias generator's reference mirror,
 Row timing
 ----------
 
-Each frame takes the requested speed, parks the column line with the dummy row and phi2, reads the rows in order, and then idles to the frame period. Between frames phi3 stays high and valid holds the last row. The first frame after run rises is not valid data, although valid is asserted in it: each read must follow the pixel's reset in the previous frame by one frame, and in the first frame no such reset has taken place. The system must discard it. Step lengths are in cycles of the 10 MHz clock:
+Each frame takes the requested speed, parks the column line with the dummy row and phi2, reads the rows in order, and then idles to the frame period. Between frames phi3 stays high and valid holds the last row. The first frame after reset is not valid data, although valid is asserted in it: each read must follow the pixel's reset in the previous frame by at least one frame, and in that frame no such reset has taken place. The system must discard it. The first frame after a power-down is valid if power_down was high for at least one frame period. Step lengths are in cycles of the 10 MHz clock:
 
 =============================================== ============ =============
 step                                            fast         slow
@@ -159,7 +159,7 @@ gap before the next row's phi1                  1            5
 row                                             39 (3.9 us)  380 (38 us)
 =============================================== ============ =============
 
-valid rises 11 cycles (fast) or 110 cycles (slow) into phi3, when out is settled, and falls when the next phi2 rises. An ADC may sample out at any time while valid is high, and row gives the row that is on out. A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle. A pixel is exposed for one frame between its reset and its next read.
+valid rises 11 cycles (fast) or 110 cycles (slow) into phi3, when out is settled, and falls when the next phi2 rises. An ADC may sample out at any time while valid is high, and row gives the row that is on out. A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle, or as power_down falls. A pixel is exposed for one frame between its reset and its next read.
 
 Sequencer
 ---------
@@ -172,7 +172,7 @@ port          direction function
 clk           in        clock, 10 MHz nominal
 rst_n         in        asynchronous reset, active low
 run           in        frames repeat while high
-fast          in        requested speed, taken at a frame boundary
+fast          in        requested speed, taken at a frame boundary or as power_down falls
 sel[63:0]     out       row select, one-hot
 rst_row[63:0] out       pixel reset, one-hot
 park          out       dummy row select, before each frame
@@ -182,6 +182,7 @@ phi3          out       evaluation, high between frames
 fast_q        out       speed pin of the column
 row[5:0]      out       row whose value is on out
 valid         out       out may be sampled
+power_down    out       column powered down, with phi2 high; high in reset and while idle with run low
 ============= ========= ==================================================================================
 
 ============== ======= ================================================================
@@ -190,27 +191,32 @@ parameter      default meaning
 ROWS           64      rows read in each frame
 FRAME_CYCLES   50000   frame period in clock cycles (5 ms at 10 MHz)
 SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 10 MHz)
+WAKE_CYCLES    1000    wait from the fall of power_down to the park step (100 us)
 ============== ======= ================================================================
 
-The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table). The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, checks the row order, the phases, the park step, the valid window and the speed change, and holds each read within 2 mV of the model's law.
+When run falls, the frame in progress is finished. phi3 then falls, and one gap later phi2 rises together with power_down, so valid falls as at any phi2. While power_down is high, phi2 holds the auto-zero switch closed so that x is tied to out and does not float, and phi1, phi3, park, every sel and rst_row line and valid are low. An asynchronous reset sets the same levels at once. A reset inside a frame can therefore raise phi2 as phi1 or phi3 falls, without the gap, and that read is lost.
+
+power_down falls two to three clock cycles after run rises, through the synchroniser, and a frame starts there. The sequencer takes the requested speed at that clock, keeps phi2 high for WAKE_CYCLES cycles while the bias and the OTA come up, and parks the column one gap later. No SETTLE_CYCLES wait is added, because the bias starts in the new mode. The next frame is due one frame period after the fall of power_down. The default WAKE_CYCLES is not yet taken from a simulation of the column's wake-up.
+
+The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table), before power-down was added. With power-down (``make -s logic-signoff`` on commit 43342a2) it passed both again, with no failed check and no output unknown after reset. The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, lets run fall halfway through the slow frame, keeps the column powered down for 5 ms and wakes it into fast mode for a fourth frame. It checks the row order, the phases, the park step, the valid window, the speed change, the levels in power-down and the wake-up wait, and holds each read within 2 mV of the model's law, the frame after the wake-up included. The reads lay within 0.020 mV of the law.
 
 valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (-3.86 mV for a 10 nA row at tt, from benches/speed_change.sp on commit b4b5f8d with all five cells extracted, outside CI).
 
-The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of |run|:
+The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of ``make flow`` on commit c9bb147, with power-down:
 
 ================================= ===========================================================
 figure                            value
 ================================= ===========================================================
-standard cells                    1289, 10,479 um2 of cells
-die                               34,518 um2, core 25% full at placement
-worst setup slack                 9.87 ns (slow corner), 15.1 ns (fast corner)
-worst hold slack                  0.104 ns (fast corner), 0.291 ns (slow corner)
+standard cells                    1217, 10,012 um2 of cells
+die                               32,975 um2, core 25% full at placement
+worst setup slack                 10.96 ns (slow corner), 15.1 ns (fast corner)
+worst hold slack                  0.101 ns (fast corner), 0.278 ns (slow corner)
 routing, DRC and antenna errors   0
 ================================= ===========================================================
 
 .. figure:: figures/logpv_sequencer.png
 
-   The routed sequencer, from the flow's final GDS in |run|.
+   The routed sequencer, from the flow's final GDS of that run.
 
 Behavioural model
 -----------------
