@@ -236,7 +236,7 @@ module logpv_sequencer #(
         end else begin
             sel        <= row_selected ? 64'd1 << row_index : '0;
             rst_row    <= row_reset ? 64'd1 << row_index : '0;
-            park       <= step_next == PARK_DARK;
+            park       <= step_next == PARK_DARK || step_next == WAKE;
             phi1       <= step_next == SIGNAL;
             phi2       <= dark_read;
             phi3       <= evaluate_high;

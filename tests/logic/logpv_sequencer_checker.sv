@@ -158,6 +158,8 @@ module logpv_sequencer_checker #(
                 fail("idle with run low and not powered down");
             if (waking && (phi1 || phi3 || sel != '0 || rst_row != '0 || valid))
                 fail("activity in the wake-up wait");
+            if (waking && held_down && phi2 && !park)
+                fail("column line not parked in the wake-up wait");
 
             // phase exclusion and separation
             phases_high = phi1 + phi2 + phi3;
@@ -178,8 +180,8 @@ module logpv_sequencer_checker #(
                 fail("park together with a row select");
             if (ROWS < 64 && (sel >> ROWS) != '0)
                 fail("select of a row beyond ROWS");
-            if (park && !prev_park && !(phi2 && !prev_phi2))
-                fail("park rose without phi2");
+            if (park && !prev_park && !(phi2 && !prev_phi2) && !(!power_down && prev_power_down))
+                fail("park rose without phi2 or the fall of power_down");
             if (!park && prev_park && !(!phi2 && prev_phi2))
                 fail("park fell without phi2");
             if (sel != prev_sel && !(phi1 && !prev_phi1) && !(phi3 && !prev_phi3))

@@ -40,8 +40,10 @@ module logpv_sequencer_tb;
     ) monitor (.*);
 
     // stimulus helpers
+    // park also rises in the wake-up wait, while phi2 is still held from the power-down
     task automatic wait_frames(input int count);
-        repeat (count) @(posedge park);
+        repeat (count)
+            do @(posedge park); while (monitor.held_down);
     endtask
 
     task automatic wait_rows(input int count);

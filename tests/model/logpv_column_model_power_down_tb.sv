@@ -87,13 +87,15 @@ module logpv_column_model_power_down_tb;
         #(50 * CLOCK);
         $display("down_out = %.6f", out);
 
-        // out leaves vss as power_down falls, and phi2 stays high through the wait
+        // out leaves vss as power_down falls, and phi2 and park stay high through the wait
         power_down = 0;
+        park = 1;
         #(2 * CLOCK + 0.001);
         $display("wake_200ns_out = %.6f", out);
         #((WAKE_CYCLES - 2) * CLOCK - 0.001);
         $display("wake_end_out = %.6f", out);
         phi2 = 0;
+        park = 0;
         #(CLOCK);
 
         // row 1 was reset 0.1 ms ago and has not recovered at 10 pA, so row 2 stands in for it
