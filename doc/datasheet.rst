@@ -175,7 +175,7 @@ run           in        frames repeat while high
 fast          in        requested speed, taken at a frame boundary or as power_down falls
 sel[63:0]     out       row select, one-hot
 rst_row[63:0] out       pixel reset, one-hot
-park          out       dummy row select, before each frame
+park          out       dummy row select, before each frame and in the wake-up wait
 phi1          out       signal read
 phi2          out       dark read and auto-zero
 phi3          out       evaluation, high between frames
@@ -196,21 +196,21 @@ WAKE_CYCLES    1000    wait from the fall of power_down to the park step (100 us
 
 When run falls, the frame in progress is finished. phi3 then falls, and one gap later phi2 rises together with power_down, so valid falls as at any phi2. While power_down is high, phi2 holds the auto-zero switch closed so that x is tied to out and does not float, and phi1, phi3, park, every sel and rst_row line and valid are low. An asynchronous reset sets the same levels at once. A reset inside a frame can therefore raise phi2 as phi1 or phi3 falls, without the gap, and that read is lost.
 
-power_down falls two to three clock cycles after run rises, through the synchroniser, and a frame starts there. The sequencer takes the requested speed at that clock, keeps phi2 high for WAKE_CYCLES cycles while the bias and the OTA come up, and parks the column one gap later. No SETTLE_CYCLES wait is added, because the bias starts in the new mode. The next frame is due one frame period after the fall of power_down. The default WAKE_CYCLES is not yet taken from a simulation of the column's wake-up.
+power_down falls two to three clock cycles after run rises, through the synchroniser, and a frame starts there. The sequencer takes the requested speed at that clock and raises park, and keeps park and phi2 high for WAKE_CYCLES cycles while the bias and the OTA come up. The dummy row then holds the column line at its dark level, because the load, switched on by phi2, would otherwise pull the line to vdd and with it the sources of the unselected followers, whose step at selection would disturb the first frame. The park step follows one gap later. No SETTLE_CYCLES wait is added, because the bias starts in the new mode. The next frame is due one frame period after the fall of power_down. The default WAKE_CYCLES is not yet taken from a simulation of the column's wake-up.
 
-The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table), before power-down was added. With power-down (``make -s logic-signoff`` on commit 43342a2) it passed both again, with no failed check and no output unknown after reset. The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, lets run fall halfway through the slow frame, keeps the column powered down for 5 ms and wakes it into fast mode for a fourth frame. It checks the row order, the phases, the park step, the valid window, the speed change, the levels in power-down and the wake-up wait, and holds each read within 2 mV of the model's law, the frame after the wake-up included. The reads lay within 0.020 mV of the law.
+The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table), before power-down was added. With power-down (``make -s logic-signoff`` on commit 1237b78) it passed both again, with no failed check and no output unknown after reset. The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, lets run fall halfway through the slow frame, keeps the column powered down for 5 ms and wakes it into fast mode for a fourth frame. It checks the row order, the phases, the park step, the valid window, the speed change, the levels in power-down and the wake-up wait, and holds each read within 2 mV of the model's law, the frame after the wake-up included. The reads lay within 0.020 mV of the law.
 
 valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (-3.86 mV for a 10 nA row at tt, from benches/speed_change.sp on commit b4b5f8d with all five cells extracted, outside CI).
 
-The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of ``make flow`` on commit c9bb147, with power-down:
+The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of ``make flow`` on commit 1237b78, with power-down:
 
 ================================= ===========================================================
 figure                            value
 ================================= ===========================================================
-standard cells                    1217, 10,012 um2 of cells
-die                               32,975 um2, core 25% full at placement
-worst setup slack                 10.96 ns (slow corner), 15.1 ns (fast corner)
-worst hold slack                  0.101 ns (fast corner), 0.278 ns (slow corner)
+standard cells                    1240, 10,134 um2 of cells
+die                               33,326 um2, core 25% full at placement
+worst setup slack                 9.38 ns (slow corner), 15.1 ns (fast corner)
+worst hold slack                  0.110 ns (fast corner), 0.300 ns (slow corner)
 routing, DRC and antenna errors   0
 ================================= ===========================================================
 
