@@ -425,6 +425,23 @@ vwire metal4 $x_tail $y_tail_bus $y_input_tail 0.4
 # vbp down to the bottom edge
 vwire metal3 $x_vbp $y_bottom [lindex $vbp_bars 0] 0.4
 
+# power-down pull-downs, out and mirror on either side of a shared vss strip
+set x_down 15.0
+set y_down [expr {$y_stack - 1.0}]
+set x_down_gate 16.6
+device power_down nfet $x_down $y_down {w 0.42 l 0.5 nf 2}
+vwire metal1 $x_down $y_down $y_rail_1 0.23
+foreach j {0 2} y [list $y_out $y_mirror_line] {
+    set x [strip $x_down 0.5 2 $j]
+    vwire metal1 $x $y_down $y 0.23
+    via1 $x $y
+}
+hwire metal2 $x_out [expr {[strip $x_down 0.5 2 0] + 0.13}] $y_out 0.3
+hwire metal2 [island_x 3] [expr {[strip $x_down 0.5 2 2] + 0.13}] $y_mirror_line 0.3
+set y_down_gate [gatebar nfet $y_down 0.42 [expr {[finger $x_down 0.5 2 0] - 0.25}] [expr {$x_down_gate + 0.2}] -1]
+gate_stack $x_down_gate $y_down_gate
+vwire metal3 $x_down_gate $y_bottom $y_down_gate 0.4
+
 # substrate rails
 foreach y [list $y_top_rail $y_rail_1 $y_rail_0] {
     tap p [expr {-$x_side + 0.085}] [expr {$y - 0.085}] [expr {$x_side - 0.085}] [expr {$y + 0.085}]
@@ -460,6 +477,7 @@ pin vbn metal3 $x_vbn $pin_y 0.2 0.15
 pin vbp metal3 $x_vbp $pin_y 0.2 0.15
 pin vbpc metal3 $x_vbpc $pin_y 0.2 0.15
 pin vbnc metal3 $x_vbnc $pin_y 0.2 0.15
+pin power_down metal3 $x_down_gate $pin_y 0.2 0.15
 pin vdd metal1 [expr {-$x_edge + 0.25}] $y_rail_a 0.25 0.25
 pin vss metal1 [expr {-$x_edge + 0.25}] $y_rail_0 0.25 0.25
 

@@ -11,8 +11,9 @@ C {ipin.sym} -300 -310 0 0 {name=p4 lab=vbn}
 C {ipin.sym} -300 -280 0 0 {name=p5 lab=vbp}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=vbpc}
 C {ipin.sym} -300 -220 0 0 {name=p7 lab=vbnc}
-C {iopin.sym} -300 -190 0 0 {name=p8 lab=vdd}
-C {iopin.sym} -300 -160 0 0 {name=p9 lab=vss}
+C {ipin.sym} -300 -190 0 0 {name=p10 lab=power_down}
+C {iopin.sym} -300 -160 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -300 -130 0 0 {name=p9 lab=vss}
 T {input pair and tail} -60 -510 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=Minp
 W=10
@@ -225,3 +226,42 @@ C {lab_pin.sym} 2180 370 0 1 {name=l42 lab=lown}
 C {lab_pin.sym} 2180 430 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 2180 400 0 1 {name=l44 lab=vss}
 T {W=8 L=2: matched to Mmirrorp} 2270 388 0 0 0.18 0.18 {}
+T {power-down pull-downs} -60 690 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mdown_out
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -20 800 0 0 {name=l45 lab=power_down}
+C {lab_pin.sym} 20 770 0 1 {name=l46 lab=out}
+C {lab_pin.sym} 20 830 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l48 lab=vss}
+T {W=0.42 L=0.5: holds out at vss, off in operation} 110 788 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=Mdown_mirror
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 700 800 0 0 {name=l49 lab=power_down}
+C {lab_pin.sym} 740 770 0 1 {name=l50 lab=mirror}
+C {lab_pin.sym} 740 830 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 740 800 0 1 {name=l52 lab=vss}
+T {W=0.42 L=0.5: holds the mirror gates at vss} 830 788 0 0 0.18 0.18 {}
