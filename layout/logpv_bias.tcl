@@ -272,12 +272,72 @@ set bar [gatebar pfet $x_load $y 4 2 1 -1]
 mcon $x_load $bar
 drop vbp_load_upper $x_load $bar
 
+# power-down switches
+# The pull-ups on power_down_n stand in the n-well right of the load diode, the local
+# inverter straddles the well edge, and the pull-downs on power_down follow past it.
+# The pfets sit 45 nm higher than the nfets, so that every gate contact is on one bar height.
+set y_down_n [expr {$y_base + 0.21}]
+set y_down_p [expr {$y_down_n + 0.045}]
+set y_bar [expr {$y_down_n - 0.4}]
+set y_gate [expr {$y_bar - 0.085}]
+set y_power_down_n 11.6
+set x_stub [expr {$x_load + 2.665}]
+set x_up [expr {$x_load + 3.865}]
+set pulled {vbp_load_upper vbp vbpc}
+for {set k 0} {$k < 3} {incr k} {
+    set x [expr {$x_up + 1.85 * $k}]
+    device up_$k pfet $x $y_down_p {w 0.42 l 1 nf 1}
+    vwire metal1 [expr {$x - 0.645}] $y_down_p $y_rail 0.23
+    drop [lindex $pulled $k] [expr {$x + 0.645}] $y_down_p
+}
+rect li [expr {$x_stub - 0.2}] [expr {$y_bar - 0.36}] [expr {$x_up + 3.7 + 0.5}] $y_bar
+mcon $x_stub $y_gate
+vwire metal1 $x_stub $y_gate $y_power_down_n 0.23
+via1 $x_stub $y_power_down_n
+
+set x_inverter_p [expr {$x_up + 3.7 + 1.425}]
+set y [expr {$y_down_p + 0.21}]
+device inverter_p pfet $x_inverter_p $y {w 0.84 l 0.15 nf 1}
+vwire metal1 [expr {$x_inverter_p - 0.22}] $y $y_rail 0.23
+set x_drain_p [expr {$x_inverter_p + 0.22}]
+vwire metal1 $x_drain_p $y $y_power_down_n 0.23
+via1 $x_drain_p $y_power_down_n
+hwire metal2 [expr {$x_stub - 0.13}] [expr {$x_drain_p + 0.13}] $y_power_down_n 0.3
+set x_switch_well_end [expr {$x_drain_p + 0.36}]
+set x_inverter_n [expr {$x_switch_well_end + 0.71}]
+device inverter_n nfet $x_inverter_n $y_down_n {w 0.42 l 0.15 nf 1}
+set x_drain_n [expr {$x_inverter_n - 0.22}]
+vwire metal1 $x_drain_n $y_down_n $y_power_down_n 0.23
+hwire metal1 $x_drain_p $x_drain_n $y_power_down_n 0.23
+vwire metal1 [expr {$x_inverter_n + 0.22}] $y_down_n $y_rail 0.23
+
+set x_down [expr {$x_inverter_n + 1.425}]
+set pulled {iref vbn vbnc}
+for {set k 0} {$k < 3} {incr k} {
+    set x [expr {$x_down + 1.85 * $k}]
+    device down_$k nfet $x $y_down_n {w 0.42 l 1 nf 1}
+    vwire metal1 [expr {$x - 0.645}] $y_down_n $y_rail 0.23
+    drop [lindex $pulled $k] [expr {$x + 0.645}] $y_down_n
+}
+rect li [expr {$x_inverter_p - 0.085}] [expr {$y_bar - 0.36}] [expr {$x_down + 3.7 + 0.5}] $y_bar
+set x_power_down [expr {($x_drain_p + $x_drain_n) / 2.0}]
+mcon $x_power_down $y_gate
+via1 $x_power_down $y_gate
+via2 $x_power_down $y_gate
+
+# substrate rail over the pull-downs, tied to the shield
+set x_rail_start [expr {$x_switch_well_end + 0.3}]
+set x_rail_end [expr {$x_down + 3.7 + 1.3}]
+tap p [expr {$x_rail_start + 0.2}] [expr {$y_rail - 0.085}] [expr {$x_rail_end - 0.2}] [expr {$y_rail + 0.085}]
+hwire metal1 $x_rail_start $x_rail_end $y_rail 0.8
+stack [expr {$x_rail_end - 0.7}] $y_rail
+
 # n-well and its tie
 set x_well_end [expr {$x_load + 1.29 + 0.6}]
-rect nwell $x_well [expr {$y_base - 0.6}] $x_well_end [expr {$y_rail + 0.5}]
+rect nwell $x_well [expr {$y_base - 0.6}] $x_switch_well_end [expr {$y_rail + 0.5}]
 rect nwell [expr {$x_load - 1.8}] [expr {$y_load_base - 0.4}] $x_well_end $y_base
-tap n [expr {$x_well + 0.5}] [expr {$y_rail - 0.085}] [expr {$x_well_end - 0.5}] [expr {$y_rail + 0.085}]
-hwire metal1 [expr {$x_well + 0.3}] [expr {$x_well_end - 0.3}] $y_rail 0.8
+tap n [expr {$x_well + 0.5}] [expr {$y_rail - 0.085}] [expr {$x_switch_well_end - 0.5}] [expr {$y_rail + 0.085}]
+hwire metal1 [expr {$x_well + 0.3}] [expr {$x_switch_well_end - 0.3}] $y_rail 0.8
 pin vdd metal1 [expr {($x_well + $x_well_end) / 2.0}] $y_rail 1.0 0.4
 
 # shield ties, and a metal4 strap that joins the two substrate rails
@@ -332,6 +392,9 @@ foreach {net x} [list vbpc -7.5 vbnc -6.5 vbn -5.5 vbp -4.5 vbp_load $x_load_ris
     }
     pin $net metal3 $x [expr {$sheet_y2 - 0.2}] 0.15 0.2
 }
+
+vwire metal3 $x_power_down $y_gate $sheet_y2 0.3
+pin power_down metal3 $x_power_down [expr {$sheet_y2 - 0.2}] 0.15 0.2
 
 # inputs from the left edge
 foreach net {iref fast_q} {

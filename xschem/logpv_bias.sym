@@ -17,6 +17,9 @@ B 5 -102.5 -42.5 -97.5 -37.5 {name=iref dir=in}
 L 4 -100 -20 -80 -20 {}
 T {fast_q} -75 -27 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=fast_q dir=in}
+L 4 -100 0 -80 0 {}
+T {power_down} -75 -7 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=power_down dir=in}
 L 4 80 -40 100 -40 {}
 T {vbp_load} 75 -47 0 1 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=vbp_load dir=out}
