@@ -10,6 +10,7 @@ column: the 64-row column lit from 10 pA to 10 nA, read by the sequencer in one 
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -30,7 +31,7 @@ xdrive vdrv vss run fast
 + rst48 rst49 rst50 rst51 rst52 rst53 rst54 rst55 rst56 rst57 rst58 rst59 rst60 rst61 rst62 rst63
 + park phi1 phi2 phi3 fast_q valid logpv_drive_column
 
-xcolumn vdd vss iref vcm fast_q park phi1 phi2 phi3 out
+xcolumn vdd vss iref vcm fast_q power_down park phi1 phi2 phi3 out
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
 + sel32 sel33 sel34 sel35 sel36 sel37 sel38 sel39 sel40 sel41 sel42 sel43 sel44 sel45 sel46 sel47

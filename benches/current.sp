@@ -7,6 +7,7 @@ current: supply current of the column in steady reading, fast then slow mode
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -21,7 +22,7 @@ xrow2 col vdd vss bench_row slot=2 iph=1n
 xrow3 col vdd vss bench_row slot=3 iph=1n
 ccol col vss 1p
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=4
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 * one whole row period of the third row

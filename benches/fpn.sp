@@ -11,6 +11,7 @@ fpn: compensated output at 10 pA and 10 nA, read on the frame after reset, one m
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -23,7 +24,7 @@ xdim col vdd vss bench_row slot=1 iph=10p
 xbright col vdd vss bench_row slot=2 iph=10n
 ccol col vss 1p
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=3
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 * between frames x is held only by C_dark, C_f and the open auto-zero switch, so its operating point

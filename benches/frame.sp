@@ -8,6 +8,7 @@ frame: four rows a decade apart, read by the sequencer over two 5 ms frames
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -35,7 +36,7 @@ xdiode1 pd1 vss photodiode iph=1n
 xdiode2 pd2 vss photodiode iph=100p
 xdiode3 pd3 vss photodiode iph=10p
 ccol col vss 1p
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 * breakpoints every 10 ns through the park and first read of the second fast frame, for the model's phase test

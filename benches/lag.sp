@@ -11,6 +11,7 @@ lag: 10 nA for a frame, then 10 pA; first read after one reset against the settl
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -22,7 +23,7 @@ xpark col vdd vss bench_park
 xrow col vdd vss bench_row_step slot=1 iph=10p extra=9.99n tstep={tstart + 2 * trow}
 ccol col vss 1p
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=2
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 .csparam first_read={tstart + tframe + 2 * trow - tclk / 2}

@@ -7,6 +7,7 @@ model_pixel: follower transfer with its load, pd open-circuit voltage and reset 
 * supplies and bench inputs
 vsupply vdd 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm 0 {vcm}
 vspeed fast_q 0 {fast * vdd}
@@ -21,7 +22,7 @@ vpd pd 0 0
 xread pd col vdd vss vss vdd vss logpv_pixel
 ccol col vss 1p
 xhold col vcm phi1 phi2 phi3 vbp_load vdd vss logpv_sample_hold
-xbias iref fast_q vbp_load vbn vbp vbpc vbnc vdd vss logpv_bias
+xbias iref fast_q power_down vbp_load vbn vbp vbpc vbnc vdd vss logpv_bias
 
 * unselected pixels on their diodes, 1 pA to 1 uA, with col at a dark level
 vhold hold 0 0.6

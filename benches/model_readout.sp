@@ -10,6 +10,7 @@ model_readout: compensated output of a selected pixel whose pd is driven to know
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -35,7 +36,7 @@ xpixel pd col sel sel_n rst vdd vss logpv_pixel
 ccol col vss 1p
 
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=8
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 .csparam trow={trow}

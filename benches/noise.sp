@@ -10,6 +10,7 @@ noise: readout chain held in each phase of a row, for the temporal noise estimat
 * supplies and bench inputs
 vsupply vdd 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm} ac 1
 rcommon vcm_source vcm 100
@@ -33,7 +34,7 @@ xdriver sel vss vss vdd vdd sel_n sky130_fd_sc_hd__inv_1
 xpixel pd col sel sel_n rst vdd vss logpv_pixel
 xdiode pd vss photodiode iph={iph}
 ccol col vss 1p
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 * ngspice current sources are silent and the diode model gives only its own current's shot noise,

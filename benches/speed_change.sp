@@ -10,6 +10,7 @@ speed_change: a fast read of a 10 nA row held in evaluation while fast_q falls t
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -24,7 +25,7 @@ xpark col vdd vss bench_park
 xrow col vdd vss bench_row slot=1 iph=10n
 ccol col vss 1p
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=2 hold=1
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 .csparam tchange={tchange}

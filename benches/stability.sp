@@ -17,6 +17,7 @@ rphi2 phi2_source phi2 1k
 rphi3 phi3_source phi3 1k
 rfast fast_source fast_q 1k
 ireference vdd iref {iref}
+rpower_down power_down vss 1k
 
 * dark read of one pixel drives col in auto-zero
 rsel high sel 1k
@@ -28,8 +29,8 @@ ccol col vss 1p
 
 xhold col x phi1 phi2 phi3 vbp_load vdd vss logpv_sample_hold
 xfpn x vcm out phi2 vdd vss logpv_fpn
-xamp vcm inn out vbn vbp vbpc vbnc vdd vss logpv_ota
-xbias iref fast_q vbp_load vbn vbp vbpc vbnc vdd vss logpv_bias
+xamp vcm inn out vbn vbp vbpc vbnc power_down vdd vss logpv_ota
+xbias iref fast_q power_down vbp_load vbn vbp vbpc vbnc vdd vss logpv_bias
 cwx x vss 5f
 cwout out vss 5f
 cout out vss 2p

@@ -11,6 +11,7 @@ transfer: seven rows from 10 pA to 10 nA, read on the frame after their reset
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -28,7 +29,7 @@ xrow6 col vdd vss bench_row slot=6 iph=3.1623n
 xrow7 col vdd vss bench_row slot=7 iph=10n
 ccol col vss 1p
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=8
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 * second frame: each row has been reset and exposed for one frame

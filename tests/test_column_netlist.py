@@ -28,6 +28,12 @@ class ColumnNetlist(unittest.TestCase):
         self.assertEqual(text.count("logpv_pixel\n"), 65)
         self.assertNotIn(" m=", text)
 
+    def test_power_down_reaches_the_readout(self):
+        lines = column_netlist.netlist().split("\n")
+        self.assertEqual(lines[1], ".subckt logpv_column vdd vss iref vcm fast_q power_down park phi1 phi2 phi3 out")
+        self.assertEqual(lines[2].split()[1], "sel0")
+        self.assertIn("xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout", lines)
+
 
 if __name__ == "__main__":
     unittest.main()
