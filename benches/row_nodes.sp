@@ -12,6 +12,7 @@ row_nodes: column nodes at the end of each phase of the 10 pA and 10 nA reads, w
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -29,7 +30,7 @@ xrow6 col vdd vss bench_row slot=6 iph={iph_6}
 xrow7 col vdd vss bench_row slot=7 iph={iph_7}
 ccol col vss 1p
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=8
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 .param tread={tstart + tframe}
