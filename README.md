@@ -90,7 +90,7 @@ model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog
 | iref | in | 100 nA reference current, sunk by the bias generator |
 | vcm | in | 0.9 V common mode of the FPN stage |
 | fast_q | in | speed: low for slow mode, high for fast mode |
-| power_down | in | powers the column down, with out held on vss; the sequencer holds phi2 high meanwhile |
+| power_down | in | high stops the bias generator, the OTA and the column load and holds out at vss, with phi2 high and iref gated off (Power-down in the datasheet) |
 | park | in | selects the dummy row, whose follower gate is on vss, to set col to the dark level before a frame |
 | phi1, phi2, phi3 | in | signal read, dark read with auto-zero, evaluation; never two high together |
 | sel0 to sel63, rst0 to rst63 | in | row select and pixel reset, 1.8 V logic |
