@@ -18,7 +18,8 @@ vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast 1k
 
 * sequencer through kit inverters
-xdrive vdrv vss run fast sel0 sel1 sel2 sel3 rst0 rst1 rst2 rst3 park phi1 phi2 phi3 fast_q valid logpv_drive_frame
+* the sequencer's power_down output is left open, and the column's input is tied low
+xdrive vdrv vss run fast sel0 sel1 sel2 sel3 rst0 rst1 rst2 rst3 park phi1 phi2 phi3 fast_q valid power_down_sequencer logpv_drive_frame
 
 * four rows, brightest first, so that the 10 pA row waits unselected while the others are read
 xpark vss col park park_n vss vdd vss logpv_pixel

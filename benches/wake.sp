@@ -7,11 +7,13 @@ wake: first reads of a 10 pA and a 10 nA row after power-down, against the same 
 .options reltol=1e-4
 .param vdd=1.8 vcm=0.9 iref=100n fast=1
 
-* power-down ends at trelease, and the first frame starts wake seconds later with the park step
+* power-down ends at trelease, where the first frame starts with the wake-up wait of wake
+* seconds, and the second frame is due one frame period later
 .param wake=50u
 .param trelease=10u
 .param tpark={wake + trelease}
-.param tperiod={50000 * tclk}
+.param tnext={trelease + 50000 * tclk}
+.param tframes={tnext - tpark}
 .param trow1={tpark + (2 * cyc_gap1 + cyc_phi2) * tclk}
 .param trow2={trow1 + trow}
 
@@ -27,17 +29,17 @@ rspeed fast_source fast_q 1k
 vdown down_source 0 pwl(0 {vdd} {trelease} {vdd} {trelease + tedge} 0)
 rdown down_source power_down 1k
 
-* phases: phi2 high in power-down, phi3 high (idle) through the wake wait, then the sequencer's
-* frame (lead gap, park with phi2, gap, two rows, phi3 high to the next frame); series sources add
-vphi1_1 phi1_1 vss pulse(0 {vdd} {trow1} {tedge} {tedge} {cyc_phi1 * tclk} {tperiod})
-vphi1_2 phi1_source phi1_1 pulse(0 {vdd} {trow2} {tedge} {tedge} {cyc_phi1 * tclk} {tperiod})
-vphi2_down phi2_down vss pwl(0 {vdd} {trelease} {vdd} {trelease + tedge} 0)
-vphi2_park phi2_park phi2_down pulse(0 {vdd} {tpark + cyc_gap1 * tclk} {tedge} {tedge} {cyc_phi2 * tclk} {tperiod})
-vphi2_1 phi2_1 phi2_park pulse(0 {vdd} {trow1 + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tperiod})
-vphi2_2 phi2_source phi2_1 pulse(0 {vdd} {trow2 + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tperiod})
-vphi3_wait phi3_wait vss pwl(0 0 {trelease + tclk} 0 {trelease + tclk + tedge} {vdd} {tpark} {vdd} {tpark + tedge} 0)
-vphi3_1 phi3_1 phi3_wait pulse(0 {vdd} {trow1 + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tperiod})
-vphi3_2 phi3_source phi3_1 pulse(0 {vdd} {trow2 + delay_phi3} {tedge} {tedge} {tpark + tperiod - trow2 - delay_phi3 - tedge} {tperiod})
+* phases as the sequencer drives them: phi2 high through power-down and the wake-up wait, then
+* each frame's lead gap, park step with phi2, gap and two rows, and phi3 high up to the next frame.
+* Each pulse repeats after tframes for the second frame, and series sources add.
+vphi1_1 phi1_1 vss pulse(0 {vdd} {trow1} {tedge} {tedge} {cyc_phi1 * tclk} {tframes})
+vphi1_2 phi1_source phi1_1 pulse(0 {vdd} {trow2} {tedge} {tedge} {cyc_phi1 * tclk} {tframes})
+vphi2_wait phi2_wait vss pwl(0 {vdd} {tpark} {vdd} {tpark + tedge} 0)
+vphi2_park phi2_park phi2_wait pulse(0 {vdd} {tpark + cyc_gap1 * tclk} {tedge} {tedge} {cyc_phi2 * tclk} {tframes})
+vphi2_1 phi2_1 phi2_park pulse(0 {vdd} {trow1 + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframes})
+vphi2_2 phi2_source phi2_1 pulse(0 {vdd} {trow2 + delay_phi2} {tedge} {tedge} {cyc_phi2 * tclk} {tframes})
+vphi3_1 phi3_1 vss pulse(0 {vdd} {trow1 + delay_phi3} {tedge} {tedge} {cyc_phi3 * tclk} {tframes})
+vphi3_2 phi3_source phi3_1 pulse(0 {vdd} {trow2 + delay_phi3} {tedge} {tedge} {tnext - trow2 - delay_phi3 - tedge} {tframes})
 rphi1 phi1_source phi1_in 1k
 rphi2 phi2_source phi2_in 1k
 rphi3 phi3_source phi3_in 1k
@@ -46,8 +48,8 @@ xphi2 phi2_in vss vss vdrv vdrv phi2 sky130_fd_sc_hd__buf_2
 xphi3 phi3_in vss vss vdrv vdrv phi3 sky130_fd_sc_hd__buf_2
 
 .subckt wake_row col vdd vss start=0 iph=10p
-vsel sel_source vss pulse(0 {vdd} {start} {tedge} {tedge} {delay_phi3} {tperiod})
-vrst rst_source vss pulse(0 {vdd} {start + delay_phi2} {tedge} {tedge} {(cyc_phi2 + cyc_gap2) * tclk} {tperiod})
+vsel sel_source vss pulse(0 {vdd} {start} {tedge} {tedge} {delay_phi3} {tframes})
+vrst rst_source vss pulse(0 {vdd} {start + delay_phi2} {tedge} {tedge} {(cyc_phi2 + cyc_gap2) * tclk} {tframes})
 rsel sel_source sel 1k
 rrst rst_source rst 1k
 xdriver sel vss vss vdd vdd sel_n sky130_fd_sc_hd__inv_1
@@ -55,8 +57,10 @@ xpixel pd col sel sel_n rst vdd vss logpv_pixel
 xdiode pd vss photodiode iph={iph}
 .ends
 
+* park rises as power-down ends and stays high with phi2 through the wake-up wait
 .subckt wake_park col vdd vss
-vsel sel_source vss pulse(0 {vdd} {tpark + cyc_gap1 * tclk} {tedge} {tedge} {cyc_phi2 * tclk} {tperiod})
+vwait sel_wait vss pwl(0 0 {trelease} 0 {trelease + tedge} {vdd} {tpark} {vdd} {tpark + tedge} 0)
+vsel sel_source sel_wait pulse(0 {vdd} {tpark + cyc_gap1 * tclk} {tedge} {tedge} {cyc_phi2 * tclk} {tframes})
 rsel sel_source sel 1k
 xdriver sel vss vss vdd vdd sel_n sky130_fd_sc_hd__inv_1
 xpixel vss col sel sel_n vss vdd vss logpv_pixel
@@ -72,9 +76,9 @@ cout out vss 2p
 
 .csparam dim_first={trow1 + trow - tclk / 2}
 .csparam bright_first={trow2 + trow - tclk / 2}
-.csparam dim_second={trow1 + tperiod + trow - tclk / 2}
-.csparam bright_second={trow2 + tperiod + trow - tclk / 2}
-.tran 100n {trow2 + tperiod + trow} 0 2u
+.csparam dim_second={trow1 + tframes + trow - tclk / 2}
+.csparam bright_second={trow2 + tframes + trow - tclk / 2}
+.tran 100n {trow2 + tframes + trow} 0 2u
 
 .control
 set num_threads=1
