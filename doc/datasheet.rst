@@ -235,11 +235,11 @@ The supply current is the average over a row period in steady reading, with the 
 Power-down
 ----------
 
-The input power_down (active high, 1.8 V logic, a port of logpv_readout and logpv_column) turns off the bias generator and every branch that it feeds. In logpv_bias, nfets pull iref, vbn and vbnc to vss and pfets driven by a local inverter pull vbp, vbpc and vbp_load to vdd, so that the mirrors, the OTA and the column load are off and no bias gate is left floating. In logpv_ota, nfets pull out and the gates of the output mirror to vss. The switches are off in operation. Adding them moved the transfer, settling, current, stability and idle figures at tt by at most 0.03 degrees of phase margin, 7 ns of settling, 0.001 uA of supply current and 0.01 mV on out (those benches on commit 981ff07 against commit b53076d, all five analog cells extracted).
+The input power_down (active high, 1.8 V logic, a port of logpv_readout and logpv_column) turns off the bias generator and every branch that it feeds. In logpv_bias, nfets pull iref, vbn and vbnc to vss and pfets driven by a local inverter pull vbp, vbpc and vbp_load to vdd, so that the mirrors, the OTA and the column load are off and no bias gate is left floating. In logpv_ota, nfets pull out and the gates of the output mirror to vss. The switches are off in operation. Adding them moved the transfer, settling, current, stability and idle figures at tt by at most 0.03 degrees of phase margin, 7 ns of settling, 0.001 uA of supply current and 0.01 mV on out (those benches on commit dd0b10b against commit d8dee79, all five analog cells extracted).
 
 While power_down is high the sequencer holds phi2 high, so that the auto-zero switch ties x to out, and holds phi1, phi3, park and every sel and rst low. fast_q keeps its last value. The system must gate the reference off (iref = 0), because the pull-down on the iref pin would otherwise sink it.
 
-The figures below come from signoff sim of the power_down and wake benches on commit 981ff07 (all five analog cells extracted), called the power-down run. Node levels after 2 ms in power-down, at every corner and in both modes:
+The figures below come from signoff sim of the power_down and wake benches on commit dd0b10b (all five analog cells extracted), called the power-down run. Node levels after 2 ms in power-down, at every corner and in both modes:
 
 ========================================= =================================================
 node                                      level
@@ -262,17 +262,17 @@ ff_hot      127 nA     127 nA
 
 power_down_current holds the tt figure to the 10 nA design target, and power_down_out holds out within 1 mV of vss at every corner. At ff_hot the current is mostly the leakage of the short-channel switch logic in logpv_fpn (64 nA) and logpv_sample_hold (42 nA) and of the bias generator's mirror units (21 nA), from a run of the same bench on the schematics outside CI.
 
-When power_down falls, iref must be back at 100 nA. The sequencer then holds the idle phases (phi3 high, phi2 low) for a wake-up wait before the park step of the first frame. phi2 must not stay high through this wait, because it turns the column load on with no row selected, and the first read of a dim row then lies several millivolts high (doc/notes/wake-phase-two.rst). After the release every bias line is within 1 mV of its final level in 11 us in fast mode and 34 us in slow mode (worst of the three corners, from the wake deck of the power-down run with the bias lines saved, outside CI). wake_error compares the first reads of a 10 pA and a 10 nA row after power-down with the same reads one frame later. With a 50 us wait, the 10 pA row gave:
+When power_down falls, iref must be back at 100 nA. The sequencer raises park as power_down falls and holds park and phi2 high for the wake-up wait, so that the dummy row holds col at its dark level while the bias comes up, and the park step of the first frame follows (Sequencer, above, and doc/notes/wake-up-column-line.rst). After the release every bias line is within 1 mV of its final level in 6 us in fast mode and 30 us in slow mode (worst of the three corners, from the wake deck of the power-down run with the bias lines saved, outside CI). wake_error compares the first reads of a 10 pA and a 10 nA row after power-down with the same reads one frame later. With a 50 us wait, the 10 pA row gave:
 
 =========== ========== ==========
 corner      slow       fast
 =========== ========== ==========
-tt          0.72 mV    0.46 mV
-ss_cold     0.18 mV    -0.30 mV
-ff_hot      0.24 mV    0.18 mV
+tt          0.65 mV    0.40 mV
+ss_cold     0.17 mV    -0.34 mV
+ff_hot      0.11 mV    0.06 mV
 =========== ========== ==========
 
-and the 10 nA row stayed within 0.01 mV. A sweep of the wait in the same bench and commit met the 2 mV limit from a 1 us wait on (after 0.3 us the fast-mode error was 2.38 mV at tt and 16.1 mV at ss_cold), and the reads reached the values above from 20 us on. The wait is 500 cycles of the 10 MHz clock (50 us), which also covers the bias lines in slow mode, and wake_error is judged with it. The remaining error is the 10 pA pixel's own: after a long power-down it sits at its open-circuit voltage, while at the later read it has had one 5 ms frame since its reset, as in idle_read.
+and the 10 nA row stayed within 0.01 mV. A sweep of the wait from 0.3 us to 200 us in the same bench and commit met the 2 mV limit from a 1 us wait on, with at most 1.2 mV there. After 0.3 us the fast-mode error was 2.30 mV at tt and 15.8 mV at ss_cold. From 20 us to 200 us the reads moved by at most 0.3 mV. wake_error is judged with a wait of 500 cycles of the 10 MHz clock (50 us), which also covers the bias lines in slow mode, and WAKE_CYCLES should be no shorter. The remaining error is the 10 pA pixel's own: after a long power-down it sits at its open-circuit voltage, while at the later read it has had one frame since its reset, as in idle_read.
 
 Area
 ----
