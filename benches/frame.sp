@@ -8,6 +8,7 @@ frame: four rows a decade apart, read by the sequencer over two 5 ms frames
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -17,7 +18,8 @@ vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast 1k
 
 * sequencer through kit inverters
-xdrive vdrv vss run fast sel0 sel1 sel2 sel3 rst0 rst1 rst2 rst3 park phi1 phi2 phi3 fast_q valid logpv_drive_frame
+* the sequencer's power_down output is left open, and the column's input is tied low
+xdrive vdrv vss run fast sel0 sel1 sel2 sel3 rst0 rst1 rst2 rst3 park phi1 phi2 phi3 fast_q valid power_down_sequencer logpv_drive_frame
 
 * four rows, brightest first, so that the 10 pA row waits unselected while the others are read
 xpark vss col park park_n vss vdd vss logpv_pixel
@@ -35,7 +37,7 @@ xdiode1 pd1 vss photodiode iph=1n
 xdiode2 pd2 vss photodiode iph=100p
 xdiode3 pd3 vss photodiode iph=10p
 ccol col vss 1p
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 * breakpoints every 10 ns through the park and first read of the second fast frame, for the model's phase test
