@@ -12,11 +12,11 @@ LOGIC_COSIM := build/cosim/logpv_drive_frame.so build/cosim/logpv_drive_column.s
 LOGIC_VARIANT_short := 4 2500 200 300 3
 LOGIC_VARIANT_overrun := 3 100 7 5 3
 LOGIC_VARIANT_no_settle := 1 300 0 0 2
-LOGIC_VARIANT_default := 64 50000 200 1000 1
+LOGIC_VARIANT_default := 64 50000 200 500 1
 LOGIC_VARIANTS := short overrun no_settle default
 
 # rows, frame cycles, settle cycles, wake-up cycles, frames a speed
-LOGIC_COLUMN := 64 50000 200 1000 1
+LOGIC_COLUMN := 64 50000 200 500 1
 
 # what signoff's logic bench runs: the bench around the model, the short variants and the reset test
 LOGIC_SIGNOFF := build/logic/column.vvp $(patsubst %,build/logic/bench_%.vvp,short overrun no_settle) build/logic/reset.vvp

@@ -10,7 +10,6 @@ column: the 64-row column lit from 10 pA to 10 nA, read by the sequencer in one 
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
-rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -20,7 +19,6 @@ vfast fast_source 0 {vdd}
 rfast fast_source fast 1k
 
 * sequencer through kit inverters
-* the sequencer's power_down output is left open, and the column's input is tied low
 xdrive vdrv vss run fast
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + sel16 sel17 sel18 sel19 sel20 sel21 sel22 sel23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 sel31
@@ -30,7 +28,7 @@ xdrive vdrv vss run fast
 + rst16 rst17 rst18 rst19 rst20 rst21 rst22 rst23 rst24 rst25 rst26 rst27 rst28 rst29 rst30 rst31
 + rst32 rst33 rst34 rst35 rst36 rst37 rst38 rst39 rst40 rst41 rst42 rst43 rst44 rst45 rst46 rst47
 + rst48 rst49 rst50 rst51 rst52 rst53 rst54 rst55 rst56 rst57 rst58 rst59 rst60 rst61 rst62 rst63
-+ park phi1 phi2 phi3 fast_q valid power_down_sequencer logpv_drive_column
++ park phi1 phi2 phi3 fast_q valid power_down logpv_drive_column
 
 xcolumn vdd vss iref vcm fast_q power_down park phi1 phi2 phi3 out
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -48,12 +46,12 @@ xcolumn vdd vss iref vcm fast_q power_down park phi1 phi2 phi3 out
 + logpv_column
 cout out vss 2p
 
-* the 64th read ends about 272 us after start, after the 20 us bias wait of the first fast frame
+* the 64th read ends about 374 us after start, after the 50 us wake-up wait of the first fast frame
 .csparam half={vdd / 2}
 
 * the sparse solver takes a third off the run, with the same reads at tt
 .options klu
-.tran 100n 275u 0 100n
+.tran 100n 380u 0 100n
 
 .control
 set num_threads=1

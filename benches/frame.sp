@@ -8,7 +8,6 @@ frame: four rows a decade apart, read by the sequencer over two 5 ms frames
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
-rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -18,8 +17,7 @@ vspeed fast_source 0 {fast * vdd}
 rspeed fast_source fast 1k
 
 * sequencer through kit inverters
-* the sequencer's power_down output is left open, and the column's input is tied low
-xdrive vdrv vss run fast sel0 sel1 sel2 sel3 rst0 rst1 rst2 rst3 park phi1 phi2 phi3 fast_q valid power_down_sequencer logpv_drive_frame
+xdrive vdrv vss run fast sel0 sel1 sel2 sel3 rst0 rst1 rst2 rst3 park phi1 phi2 phi3 fast_q valid power_down logpv_drive_frame
 
 * four rows, brightest first, so that the 10 pA row waits unselected while the others are read
 xpark vss col park park_n vss vdd vss logpv_pixel
@@ -82,7 +80,7 @@ while read <= 4
 end
 
 * drift of the unselected 10 pA row while the three brighter rows are read
-meas tran frame_start when v(park)=$&half rise=2
+meas tran frame_start when v(park)=$&half rise=3
 meas tran bright_done when v(valid)=$&half rise=7
 meas tran pd_start find v(pd3) at=frame_start
 meas tran pd_done find v(pd3) at=bright_done

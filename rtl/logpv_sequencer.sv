@@ -4,7 +4,7 @@ module logpv_sequencer #(
     parameter int ROWS = 64,
     parameter int FRAME_CYCLES = 50000,
     parameter int SETTLE_CYCLES = 200,
-    parameter int WAKE_CYCLES = 1000
+    parameter int WAKE_CYCLES = 500
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -7,7 +7,7 @@ module logpv_sequencer_cosim #(
     parameter int ROWS = 64,
     parameter int FRAME_CYCLES = 50000,
     parameter int SETTLE_CYCLES = 200,
-    parameter int WAKE_CYCLES = 1000,
+    parameter int WAKE_CYCLES = 500,
     parameter int HALF_PERIOD_NS = 50
 ) (
     input  logic [1:0]  request,

@@ -5,7 +5,7 @@ module logpv_column_tb;
     parameter int  ROWS = 64;
     parameter int  FRAME_CYCLES = 50000;
     parameter int  SETTLE_CYCLES = 200;
-    parameter int  WAKE_CYCLES = 1000;
+    parameter int  WAKE_CYCLES = 500;
     parameter int  FRAMES = 2;
     parameter real TEMP_C = 27.0;
     parameter real VDD = 1.8;
