@@ -204,7 +204,7 @@ The drawn core, the model and the datasheet were reviewed again after run 07ba21
      - moderate
      - benches/row_order.sp reads the transfer rows in ascending, descending and alternating order, and row_memory (the project's own, 2 mV) holds each read against the ascending read of its photocurrent.
      - row_memory
-     - open: 3.52 mV at ss_cold in fast mode, met in slow mode and at tt and ff_hot (doc/notes/row-memory.rst, signoff/pending)
+     - fixed (F4 below)
    * - E7
      - The datasheet printed tt-only rows as least and greatest, named the wrong run for the model parameters, and left out the first invalid frame and the vcm and iref sources. doc/cpu_time.rst named a machine path. One FPN sample found its operating point only through ngspice's transient fallback.
      - minor
@@ -217,3 +217,70 @@ The drawn core, the model and the datasheet were reviewed again after run 07ba21
      - C_f has dummy units on its left and above it (the strip's edge is on its right), and the C_sig and C_dark array a vss dummy column at each end. The x route is drawn when the readout is assembled.
      - lvs of logpv_fpn and logpv_sample_hold
      - partly: the load dummies still stand in their own guard rings (signoff/pending)
+
+The column with all five cells drawn and shielded was reviewed again as an analog layout and integration review, aimed at what would stop the cells from being assembled into the column macro and the 16-column array. F4 and F5 change circuits that the macro assembles and are fixed here. The others belong to the macro and stay open until it is drawn (signoff/pending). Status is as of the run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - The light-shield check took any metal5-free region holding a light_window label as a window and found the sheet's net by its label, so a pixel with its window grown over its devices, its sheet cut to a frame, or its sheet floating passed.
+     - serious
+     - A window exactly the pixel's drawn opening, one to a pixel; the sheet's net traced from the device taps; the check run on the assembled column.
+     - the shield check's unit tests with three altered pixels
+     - open, with the column macro
+   * - F2
+     - The readout cells' metal5 sheets are 49.82, 48.9 and 43.8 um wide, so the strip does not tile at a 50 um pitch.
+     - serious
+     - Every strip cell exactly 50 um wide with its sheet edge to edge, readouts alternating above and below a 25 um pixel pitch.
+     - drc of logpv_strip and of the array
+     - open, with the column macro
+   * - F3
+     - Butted readout cells give metal and capm spacing errors, and x, col and the bias lines leave each cell at a different place.
+     - serious
+     - One track plan for the strip, 1 um clear at every abutting edge, x on a shielded track of its own.
+     - drc and lvs of logpv_strip, valid_hold and settle_fast with x drawn
+     - open, with the column macro
+   * - F4
+     - row_memory missed by 3.52 mV at ss_cold in fast mode, and the recorded cause (col's start level at phi1) explained about half of it.
+     - serious
+     - The nodes at the end of each phase, in each order, showed that C_dark carries the previous row: the crowbar leaves drk at the previous row's mid level, and the 1 us dark read left 1.6 to 2.7 mV of its settling. The fast signal read is now 20 cycles and the dark read 16 (a 5.0 us row), in the sequencer, its checker, the benches and the model's testbenches (doc/notes/row-memory.rst).
+     - row_memory, at three corners in both modes
+     - fixed
+   * - F5
+     - An ADC's emptied sampling capacitor, switched onto out inside the valid window, read 94 to 207 mV low in slow mode at every corner.
+     - serious
+     - In slow mode valid rose five cycles before phi3 fell, so the sample started while the crowbar still joined C_sig and C_dark, and phi3's fall froze the disturbance into them. valid now rises as phi3 falls in both modes and falls as phi3 falls at a frame's start (doc/notes/adc-sampling.rst). benches/adc.sp samples out as a microcontroller's SAR ADC does, and the datasheet states the sampling capacitance and time for each speed.
+     - adc_error (the project's own row, 1 mV), at three corners in both modes
+     - fixed
+   * - F6
+     - One bias generator loaded by 16 columns settles slowly after a speed change: 20 us after a change to slow mode the fold sources are still 33% high.
+     - minor
+     - The array's settle cycles set from the array's own bias run, and the bias lines' capacitance in its estimate.
+     - the array's speed-change read
+     - open, with the 16-column array
+   * - F7
+     - The light_window label reads back into Magic as a small metal5 box, giving met5 errors once a column is built from the pixel's GDS.
+     - minor
+     - Mark the window on a layer that reads back as no metal.
+     - drc of logpv_column
+     - open, with the column macro
+   * - F8
+     - C_sig and C_dark stand in alternate MIM columns whose centroids lie 3.45 um apart.
+     - minor
+     - Interleave the units in both directions so the centroids meet.
+     - lvs of logpv_strip, fpn rows
+     - open, with the column macro
+   * - F9
+     - pd0 to pd63 are interior metal1 under the sheet, out of reach of a LEF pin.
+     - minor
+     - Each pd reaches its window's edge, where the LEF can name it.
+     - the LEF of logpv_column
+     - open, with the column macro
