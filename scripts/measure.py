@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Figures that the benches compute from ngspice output: log-law fit, output steps, settling time and row-order memory."""
+"""Figures that the benches compute from ngspice output: log-law fit, output steps, settling time, row-order memory and sampled error."""
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -54,10 +55,10 @@ def smallest_step(currents, volts):
     return min(steps)
 
 
-def settling_time(times, volts, start, band):
+def settling_time(times, volts, start, band, final=None):
     """Time from start to the last exit from +-band around the final value.
 
-    The final value is the last sample. A waveform that never leaves the band settles at once.
+    The final value is the last sample unless one is given. A waveform that never leaves the band settles at once.
     """
     if len(times) != len(volts) or len(times) < 2:
         raise MeasureError("a settling time needs two or more samples")
@@ -65,7 +66,10 @@ def settling_time(times, volts, start, band):
         raise MeasureError("sample times must rise")
     if not times[0] <= start < times[-1]:
         raise MeasureError(f"the start {start:g} s lies outside the samples ({times[0]:g} to {times[-1]:g} s)")
-    final = volts[-1]
+    if final is None:
+        final = volts[-1]
+    elif abs(volts[-1] - final) > band:
+        raise MeasureError(f"the wave ends {volts[-1] - final:+.4g} from {final:g}, outside the band of {band:g}")
     last_out = None
     for index, (time, volt) in enumerate(zip(times, volts)):
         if time >= start and abs(volt - final) > band:
@@ -78,6 +82,23 @@ def settling_time(times, volts, start, band):
     edge = final + math.copysign(band, volt - final)
     share = (volt - edge) / (volt - next_volt) if volt != next_volt else 0.0
     return time + share * (next_time - time) - start
+
+
+def wave_difference(times, volts, reference_times, reference_volts):
+    """volts less the reference wave, interpolated linearly at the instants of volts."""
+    if len(reference_times) != len(reference_volts) or len(reference_times) < 2:
+        raise MeasureError("a reference wave needs two or more samples")
+    if any(later <= earlier for earlier, later in zip(reference_times, reference_times[1:])):
+        raise MeasureError("reference sample times must rise")
+    if not times or times[0] < reference_times[0] or times[-1] > reference_times[-1]:
+        raise MeasureError("the reference wave does not span the wave")
+    result = []
+    for time, volt in zip(times, volts):
+        index = min(bisect.bisect_right(reference_times, time), len(reference_times) - 1)
+        earlier, later = reference_times[index - 1], reference_times[index]
+        share = (time - earlier) / (later - earlier)
+        result.append(volt - (reference_volts[index - 1] + share * (reference_volts[index] - reference_volts[index - 1])))
+    return result
 
 
 def order_memory(reference, orders):
@@ -150,6 +171,10 @@ def read_log(name):
         raise MeasureError(f"can't read {path}: {error.strerror}") from None
 
 
+def start_time(text):
+    return float(text) if re.fullmatch(NUMBER, text) else read_figure(read_log("run.log"), text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -172,6 +197,12 @@ def main(argv=None):
     settle.add_argument("--start", required=True, help="seconds, or a figure of run.log")
     settle.add_argument("--band", type=float, default=2e-3)
     settle.add_argument("--name", required=True)
+    sampled = commands.add_parser("sampled", help="time to the last exit of a wave less a reference wave from a band around zero")
+    sampled.add_argument("wave")
+    sampled.add_argument("--reference", required=True)
+    sampled.add_argument("--start", required=True, help="seconds, or a figure of run.log")
+    sampled.add_argument("--band", type=float, default=1e-3)
+    sampled.add_argument("--name", required=True)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "logfit":
@@ -188,10 +219,13 @@ def main(argv=None):
             differences = order_memory((rounded[0], points[0]), list(zip(rounded[1:], points[1:])))
             for difference in differences:
                 print(f"{arguments.name} = {difference:.4f}")
+        elif arguments.command == "settle":
+            times, volts = read_wave(os.path.join(run_folder(), arguments.wave))
+            print(f"{arguments.name} = {settling_time(times, volts, start_time(arguments.start), arguments.band) * 1e6:.5f}")
         else:
             times, volts = read_wave(os.path.join(run_folder(), arguments.wave))
-            start = float(arguments.start) if re.fullmatch(NUMBER, arguments.start) else read_figure(read_log("run.log"), arguments.start)
-            print(f"{arguments.name} = {settling_time(times, volts, start, arguments.band) * 1e6:.5f}")
+            errors = wave_difference(times, volts, *read_wave(os.path.join(run_folder(), arguments.reference)))
+            print(f"{arguments.name} = {settling_time(times, errors, start_time(arguments.start), arguments.band, final=0.0) * 1e6:.5f}")
     except (MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

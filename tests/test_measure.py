@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -25,6 +26,15 @@ def step_wave(tau, step, start=1e-6, stop=5e-6, points=4001):
 
 def write_wave(path, times, volts):
     path.write_text("".join(f" {time:.9e}  {volt:.9e}\n" for time, volt in zip(times, volts)))
+
+
+def sampled_waves(tau, drop, start=1e-6, stop=6e-6):
+    """out with no ADC drifting by 0.1 mV/us, and a capacitor switched on at start that recovers onto it."""
+    reference_times = [stop * index / 3000 for index in range(3001)]
+    reference = [0.64 + 100 * time for time in reference_times]
+    times = [start + (stop - start) * index / 4000 for index in range(4001)]
+    held = [0.64 + 100 * time - drop * math.exp(-(time - start) / tau) for time in times]
+    return (times, held), (reference_times, reference)
 
 
 class LogFit(unittest.TestCase):
@@ -120,6 +130,35 @@ class Settling(unittest.TestCase):
             measure.settling_time([0, 1e-6], [0.5, 0.4], 2e-6, 2e-3)
         with self.assertRaises(measure.MeasureError):
             measure.settling_time([0, 0, 1e-6], [0.5, 0.4, 0.4], 0, 2e-3)
+
+
+class SampledError(unittest.TestCase):
+    def test_difference_on_other_instants(self):
+        errors = measure.wave_difference([1e-6, 2.5e-6], [0.70, 0.61], [0, 2e-6, 3e-6], [0.60, 0.62, 0.66])
+        self.assertAlmostEqual(errors[0] * 1e3, 90.0, places=6)
+        self.assertAlmostEqual(errors[1] * 1e3, -30.0, places=6)
+
+    def test_reference_must_span_the_wave(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.wave_difference([0, 4e-6], [0.6, 0.6], [0, 3e-6], [0.6, 0.6])
+        with self.assertRaises(measure.MeasureError):
+            measure.wave_difference([1e-6], [0.6], [0, 0, 3e-6], [0.6, 0.6, 0.6])
+
+    def test_recovery_against_zero(self):
+        (times, held), reference = sampled_waves(0.5e-6, 0.4)
+        errors = measure.wave_difference(times, held, *reference)
+        self.assertAlmostEqual(measure.settling_time(times, errors, 1e-6, 1e-3, final=0.0), 0.5e-6 * math.log(400), delta=5e-9)
+
+    def test_overshoot_settles_the_same(self):
+        (times, held), reference = sampled_waves(0.5e-6, -0.4)
+        errors = measure.wave_difference(times, held, *reference)
+        self.assertAlmostEqual(measure.settling_time(times, errors, 1e-6, 1e-3, final=0.0), 0.5e-6 * math.log(400), delta=5e-9)
+
+    def test_offset_that_stays_fails(self):
+        (times, held), reference = sampled_waves(0.5e-6, 0.4)
+        errors = [error - 0.2 for error in measure.wave_difference(times, held, *reference)]
+        with self.assertRaises(measure.MeasureError):
+            measure.settling_time(times, errors, 1e-6, 1e-3, final=0.0)
 
 
 class Reading(unittest.TestCase):
@@ -242,6 +281,38 @@ class CommandLine(unittest.TestCase):
             done = self.run_script(folder, "settle", "wave.dat", "--start", "phi3_fast_s", "--name", "fast_us")
             self.assertNotEqual(done.returncode, 0)
             self.assertNotIn("fast_us", done.stdout)
+
+    def test_sampled_from_waves(self):
+        (times, held), (reference_times, reference) = sampled_waves(0.5e-6, 0.4)
+        with tempfile.TemporaryDirectory() as folder:
+            write_wave(Path(folder, "closed.dat"), times, held)
+            write_wave(Path(folder, "reference.dat"), reference_times, reference)
+            Path(folder, "run.log").write_text("sample_on_s = 1e-06\n")
+            done = self.run_script(folder, "sampled", "closed.dat", "--reference", "reference.dat", "--start", "sample_on_s", "--name", "sample_us")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.split()[:2], ["sample_us", "="])
+        self.assertAlmostEqual(float(done.stdout.split()[2]), 0.5 * math.log(400), delta=0.01)
+
+    def test_sampled_fails_without_a_good_reference(self):
+        (times, held), (reference_times, reference) = sampled_waves(0.5e-6, 0.4)
+        with tempfile.TemporaryDirectory() as folder:
+            write_wave(Path(folder, "closed.dat"), times, held)
+            done = self.run_script(folder, "sampled", "closed.dat", "--reference", "reference.dat", "--start", "1e-6", "--name", "sample_us")
+            self.assertNotEqual(done.returncode, 0)
+            self.assertNotIn("sample_us", done.stdout)
+            shutil.copy(CASES / "settle_wave_garbled.dat", Path(folder, "reference.dat"))
+            done = self.run_script(folder, "sampled", "closed.dat", "--reference", "reference.dat", "--start", "1e-6", "--name", "sample_us")
+            self.assertNotEqual(done.returncode, 0)
+            self.assertNotIn("sample_us", done.stdout)
+
+    def test_sampled_fails_when_the_error_stays(self):
+        (times, held), (reference_times, reference) = sampled_waves(0.5e-6, 0.4)
+        with tempfile.TemporaryDirectory() as folder:
+            write_wave(Path(folder, "closed.dat"), times, [volt - 0.2 for volt in held])
+            write_wave(Path(folder, "reference.dat"), reference_times, reference)
+            done = self.run_script(folder, "sampled", "closed.dat", "--reference", "reference.dat", "--start", "1e-6", "--name", "sample_us")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("sample_us", done.stdout)
 
     def test_no_folder_fails(self):
         environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
