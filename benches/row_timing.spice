@@ -6,7 +6,7 @@
 .param cyc_gap2={fast > 0.5 ? 1 : 5}
 .param cyc_phi3={fast > 0.5 ? 11 : 115}
 .param cyc_gap3={fast > 0.5 ? 1 : 5}
-.param cyc_valid={fast > 0.5 ? 11 : 110}
+.param cyc_valid={fast > 0.5 ? 11 : 115}
 .param trow={(cyc_phi1 + cyc_gap1 + cyc_phi2 + cyc_gap2 + cyc_phi3 + cyc_gap3) * tclk}
 .param delay_phi2={(cyc_phi1 + cyc_gap1) * tclk}
 .param delay_phi3={(cyc_phi1 + cyc_gap1 + cyc_phi2 + cyc_gap2) * tclk}

@@ -82,7 +82,7 @@ module logpv_sequencer #(
             gap_cycles      = STEP_BITS'(5);
             dark_cycles     = STEP_BITS'(100);
             evaluate_cycles = STEP_BITS'(115);
-            valid_delay     = STEP_BITS'(110);
+            valid_delay     = STEP_BITS'(115);
         end
     end
 
@@ -214,11 +214,13 @@ module logpv_sequencer #(
             phi2    <= dark_read;
             phi3    <= evaluate_high;
 
-            // valid also falls as the speed changes, because out moves with the bias while phi3 is high
+            // valid rises as phi3 falls, and falls at the next phi2 or at a frame's start, where phi3 falls or
+            // the speed changes. An ADC's sampling capacitor pulls on out, and a fall of phi3 before out has
+            // recovered freezes the error into C_sig and C_dark.
             if (step == EVALUATE && count == valid_delay - 1'b1) begin
                 valid <= 1'b1;
                 row   <= row_index;
-            end else if (dark_read || (step == IDLE && frame_due && speed_change)) begin
+            end else if (dark_read || (step == IDLE && frame_due)) begin
                 valid <= 1'b0;
             end
         end

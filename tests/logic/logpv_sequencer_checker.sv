@@ -47,7 +47,7 @@ module logpv_sequencer_checker #(
     endfunction
 
     function automatic int valid_delay();
-        return fast_q ? 11 : 110;
+        return fast_q ? 11 : 115;
     endfunction
 
     // checker state
@@ -245,8 +245,10 @@ module logpv_sequencer_checker #(
             end
             if (cycle == valid_due && !valid)
                 fail("valid missing after evaluation");
-            if (!valid && prev_valid && !(phi2 && !prev_phi2) && fast_q == prev_fast_q)
-                fail("valid fell outside a phi2 rise or a speed change");
+            if (!valid && prev_valid && !(phi2 && !prev_phi2) && !(!phi3 && prev_phi3) && fast_q == prev_fast_q)
+                fail("valid fell outside a phi2 rise, a phi3 fall or a speed change");
+            if (valid && prev_valid && !phi3 && prev_phi3)
+                fail("valid high across a fall of phi3");
             if (valid && fast_q != prev_fast_q)
                 fail("valid high across a speed change");
             if (valid && prev_valid && row != prev_row)
