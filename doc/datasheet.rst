@@ -101,9 +101,10 @@ flow_violations  routing, DRC and antenna violations of the routed sequencer
 flow_setup       worst setup slack of the routed sequencer at the slow and fast corners, 5% derate
 flow_hold        worst hold slack of the routed sequencer at the slow and fast corners, 5% derate
 selection_kick   lift of a 10 pA pixel's pd from before its selection to the end of phi1
-valid_hold       largest move of out through the valid window, across the fall of phi3 and the next phi1
+valid_hold       largest move of out through the valid window, from the fall of phi3 across the next phi1
 row_memory       every read of rows lit in descending and alternating order, less the ascending read at the same photocurrent
 idle_read        first read of a 10 pA row after a long idle, against the read one frame later
+adc_error        sampled error of an empty 4 pF ADC capacitor on a 10 pA row, at the least sampling times of the ADC interface
 ================ ==========================================================================================================
 
 column_read and the two current rows ran at tt only. lag is a stretch row and gates nothing. row_memory is a row of the project's own and is not met at ss_cold in fast mode: a 10 pA read after a 10 nA row lies 3.5 mV from the same read in ascending order (doc/notes/row-memory.rst). In slow mode it stays within 0.21 mV.
@@ -159,7 +160,29 @@ gap before the next row's phi1                  1            5
 row                                             39 (3.9 us)  380 (38 us)
 =============================================== ============ =============
 
-valid rises 11 cycles (fast) or 110 cycles (slow) into phi3, when out is settled, and falls when the next phi2 rises. An ADC may sample out at any time while valid is high, and row gives the row that is on out. A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle. A pixel is exposed for one frame between its reset and its next read.
+valid rises as phi3 falls at the end of evaluation, when out is settled, and falls when the next phi2 rises. The last row of a frame keeps phi3 high through the idle, and its valid falls at the next frame's start, as phi3 falls or the speed changes. An ADC may sample out while valid is high, within the limits of the ADC interface below, and row gives the row that is on out. A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle. A pixel is exposed for one frame between its reset and its next read.
+
+ADC interface
+~~~~~~~~~~~~~
+
+out is sampled directly by the microcontroller's SAR ADC. The ADC closes a switch between the pin and its sampling capacitor for the sampling time, and the OTA must then recharge the capacitor from whatever level the previous conversion left on it. In slow mode the OTA can deliver only about 0.6 uA, its tail current, so the sampling time must grow with the capacitance. The figures assume the class of the general-purpose 12-bit ADC of the STM32F1 microcontrollers (Cortex-M3): a sampling switch of 1 kohm, a sampling capacitor of at most 8 pF, and sampling times of 1.5 to 239.5 ADC clocks, which are 0.107 to 17.1 us at 14 MHz (STM32F103x8 and STM32F103xB datasheet, Electrical characteristics, section 12-bit ADC characteristics).
+
+The sample must start after valid rises and end before valid falls. The error below is the capacitor's voltage as the switch opens, less out of the same read with no ADC, for a capacitor emptied to vss before the switch closes and a switch that closes two clock cycles (0.2 us) after valid rises. It is largest for a 10 pA row, whose out is the highest of the signal range. The last row of a frame needs a longer sampling time, because phi3 stays high after it and the OTA then drives out with a smaller feedback factor, but its valid window lasts through the idle part of the frame.
+
+=================================================== =========== ============= =========== =============
+with a 4 pF sampling capacitor                      fast rows   fast last row slow rows   slow last row
+=================================================== =========== ============= =========== =============
+sampling time, least                                1.4 us      2.2 us        11 us       16 us
+sampling time, greatest (end of the valid window)   1.5 us      idle          15.8 us     idle
+shortest time to 1 mV (worst corner, ff_hot)        1.31 us     2.02 us       9.58 us     14.6 us
+sampled error at the least sampling time (worst)    -0.61 mV    -0.56 mV      -0.45 mV    -0.62 mV
+=================================================== =========== ============= =========== =============
+
+The largest sampling capacitance that settles within 1 mV inside a row's valid window is 4 pF in fast mode and 6 pF in slow mode (14.1 us at ff_hot, against 15.8 us). With 2 pF the shortest times are 0.77 us and 5.57 us for the rows and 1.25 us and 9.05 us for the last row. An ADC with a larger capacitor, such as the 8 pF of the class above, needs a buffer between out and its pin.
+
+The sampled error at the least sampling times is the row adc_error (bench benches/adc.sp), and its worst values above come from ``signoff sim signoff/column.toml adc`` at tt, ss_cold and ff_hot on commit aa631e5, all five cells extracted. The shortest times come from the same read with the switch held closed to the end of the window (benches/adc_settle.sp, run by ``signoff sim datasheet/adc.toml adc_settle`` at the three corners on the same commit, outside CI), as the time at which the error last leaves the 1 mV band. Both benches drive the column from sources with the row timing of the sequencer and read the row one frame after its reset.
+
+The row also held at the fourteen crossings of ``make crossings``, at worst -0.93 mV at ff, 1.62 V and 70 C for the fast rows (``signoff sim crossings/crossings.toml adc`` on commit 13bdb80).
 
 Sequencer
 ---------
@@ -194,7 +217,7 @@ SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 
 
 The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table). The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, checks the row order, the phases, the park step, the valid window and the speed change, and holds each read within 2 mV of the model's law.
 
-valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (-3.86 mV for a 10 nA row at tt, from benches/speed_change.sp on commit b4b5f8d with all five cells extracted, outside CI).
+valid falls at a change of speed as well as at the next phi2, because the bias then settles in the new mode while phi3 holds the last row of the frame, and out moves by a few millivolts (-3.86 mV for a 10 nA row at tt, from benches/speed_change.sp on commit b4b5f8d with all five cells extracted, outside CI). It also falls as phi3 falls at a frame's start, because an ADC sample still recovering at that fall would leave its error on C_sig and C_dark (doc/notes/adc-sampling.rst).
 
 The sequencer was taken through the kit's OpenROAD flow on sky130hd at 50 MHz, five times its nominal clock, with a 5% derate and timing repaired at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. Both corners were timed with the flow's one extraction of the routed wires. Figures of |run|:
 
@@ -258,4 +281,5 @@ What was not simulated
 - Supply rejection, supply and reference noise, power-up, and ESD were not simulated. The reference current and vcm come from bench sources.
 - Antenna rules were not checked. The long x line onto the OTA's input and the row lines of an assembled column need their own check or diodes.
 - The model's parameters come from the three corners only. The sequencer's flow is a timing and routing check of the block alone, with no placement beside the column.
+- The ADC interface was simulated with a bench model of the ADC's switch and capacitor, which has no charge injection, on a 10 pA row driven from sources with the sequencer's row timing.
 - The 16-column array with shared bias is not part of this IP.

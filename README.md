@@ -94,7 +94,7 @@ model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog
 | phi1, phi2, phi3 | in | signal read, dark read with auto-zero, evaluation; never two high together |
 | sel0 to sel63, rst0 to rst63 | in | row select and pixel reset, 1.8 V logic |
 | pd0 to pd63 | analog | photodiode anodes (the diode cathode is on vss) |
-| out | out | compensated output, valid from the end of evaluation until the next phi2 or a change of speed |
+| out | out | compensated output, valid from the end of evaluation until the next phi2, a frame's start or a change of speed |
 
 ## Row timing
 
@@ -106,7 +106,7 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 | gap | 1 | 5 |
 | rst and phi2 (dark read, auto-zero, load on) | 10 | 100 |
 | gap, then sel and rst fall | 1 | 5 |
-| phi3 (evaluation), valid after 11 or 110 cycles | 11 | 115 |
+| phi3 (evaluation), valid as it falls | 11 | 115 |
 | gap | 1 | 5 |
 | row | 39 (3.9 us) | 380 (38 us) |
 
