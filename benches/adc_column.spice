@@ -6,6 +6,7 @@
 vsupply vdd 0 {vdd}
 vdrive vdrv 0 {vdd}
 vground vss 0 0
+rpower_down power_down vss 1k
 ireference vdd iref {iref}
 vcommon vcm_source 0 {vcm}
 rcommon vcm_source vcm 100
@@ -20,7 +21,7 @@ xdim col vdd vss bench_row slot={1 + last} iph=10p
 xbright col vdd vss bench_row slot={2 - last} iph=10n
 ccol col vss 1p
 xphases phi1 phi2 phi3 vdrv vss row_phases slots=3 hold={last}
-xreadout col out vcm iref fast_q phi1 phi2 phi3 vdd vss logpv_readout
+xreadout col out vcm iref fast_q power_down phi1 phi2 phi3 vdd vss logpv_readout
 cout out vss 2p
 
 * valid window of the 10 pA row in the second frame, one frame after its reset; the idle is cut at 10 or 50 us

@@ -40,6 +40,7 @@ vdd, vss                     supply    1.62 to 1.98 V, and ground; vss also ties
 iref                         in        100 nA reference current, sunk from the pin by the bias generator
 vcm                          in        0.9 V common mode of the FPN stage
 fast_q                       in        speed: low for slow mode, high for fast mode
+power_down                   in        turns off the bias generator and every branch it feeds, and pulls out to vss
 park                         in        selects the dummy row, to set the column line to the dark level
 phi1, phi2, phi3             in        signal read, dark read with auto-zero, evaluation
 out                          out       compensated output, for a load of 2 pF
@@ -214,12 +215,12 @@ parameter      default meaning
 ROWS           64      rows read in each frame
 FRAME_CYCLES   50000   frame period in clock cycles (5 ms at 10 MHz)
 SETTLE_CYCLES  200     wait after a speed change before the first row (20 us at 10 MHz)
-WAKE_CYCLES    1000    wait from the fall of power_down to the park step (100 us)
+WAKE_CYCLES    500     wait from the fall of power_down to the park step (50 us)
 ============== ======= ================================================================
 
 When run falls, the frame in progress is finished. phi3 then falls, and one gap later phi2 rises together with power_down, so valid falls as at any phi2. While power_down is high, phi2 holds the auto-zero switch closed so that x is tied to out and does not float, and phi1, phi3, park, every sel and rst_row line and valid are low. An asynchronous reset sets the same levels at once. A reset inside a frame can therefore raise phi2 as phi1 or phi3 falls, without the gap, and that read is lost.
 
-power_down falls two to three clock cycles after run rises, through the synchroniser, and a frame starts there. The sequencer takes the requested speed at that clock and raises park, and keeps park and phi2 high for WAKE_CYCLES cycles while the bias and the OTA come up. The dummy row then holds the column line at its dark level, because the load, switched on by phi2, would otherwise pull the line to vdd and with it the sources of the unselected followers, whose step at selection would disturb the first frame. The park step follows one gap later. No SETTLE_CYCLES wait is added, because the bias starts in the new mode. The next frame is due one frame period after the fall of power_down. The default WAKE_CYCLES is not yet taken from a simulation of the column's wake-up.
+power_down falls two to three clock cycles after run rises, through the synchroniser, and a frame starts there. The sequencer takes the requested speed at that clock and raises park, and keeps park and phi2 high for WAKE_CYCLES cycles while the bias and the OTA come up. The dummy row then holds the column line at its dark level, because the load, switched on by phi2, would otherwise pull the line to vdd and with it the sources of the unselected followers, whose step at selection would disturb the first frame. The park step follows one gap later. No SETTLE_CYCLES wait is added, because the bias starts in the new mode. The next frame is due one frame period after the fall of power_down. The default WAKE_CYCLES comes from the wake bench (Power-down, below): the first reads met wake_error from a 1 us wait at every corner and in both modes, and the bias lines settle to 1 mV within 30 us in slow mode, so 50 us leaves margin.
 
 The sequencer passed its Icarus reset test and its self-checking bench around the column model in |run| (logic_reset and logic_bench in the table), before power-down was added. With power-down (``make -s logic-signoff`` on commit 1237b78) it passed both again, with no failed check and no output unknown after reset. The bench runs two fast frames and one slow frame with the rows lit from 10 pA to 10 nA, lets run fall halfway through the slow frame, keeps the column powered down for 5 ms and wakes it into fast mode for a fourth frame. It checks the row order, the phases, the park step, the valid window, the speed change, the levels in power-down and the wake-up wait, and holds each read within 2 mV of the model's law, the frame after the wake-up included. The reads lay within 0.020 mV of the law.
 

@@ -113,9 +113,9 @@ The sequencer runs at 10 MHz. Each frame takes the requested speed, parks col wi
 
 ## Sequencer and flow
 
-With run low the sequencer finishes the frame in progress and then powers the column down: phi3 falls, and one gap later phi2 rises together with power_down, which stays high until run rises again. In power-down phi2 keeps x tied to out through the auto-zero switch, and phi1, phi3, park, the row lines and valid are low. Reset gives the same levels. When run rises, power_down falls and a frame starts at once with the requested speed. park rises with the fall of power_down, and park and phi2 stay high for WAKE_CYCLES cycles (1000 by default, 100 us) while the bias comes up, so that the dummy row holds col at its dark level (doc/notes/wake-up-column-line.rst). The park step follows one gap later. The default is not yet taken from a simulation of the column's wake-up.
+With run low the sequencer finishes the frame in progress and then powers the column down: phi3 falls, and one gap later phi2 rises together with power_down, which stays high until run rises again. In power-down phi2 keeps x tied to out through the auto-zero switch, and phi1, phi3, park, the row lines and valid are low. Reset gives the same levels. When run rises, power_down falls and a frame starts at once with the requested speed. park rises with the fall of power_down, and park and phi2 stay high for WAKE_CYCLES cycles (500 by default, 50 us) while the bias comes up, so that the dummy row holds col at its dark level (doc/notes/wake-up-column-line.rst). The park step follows one gap later. The default comes from the wake bench (wake_error), which met its 2 mV from a 1 us wait, and from the 30 us that the bias lines take to settle in slow mode.
 
-The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. run falls halfway through the slow frame, the column stays powered down for 5 ms, and run rises again with fast mode requested for a fourth frame. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window, the speed change, the levels in power-down and the wake-up wait from the fall of power_down to the park step. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame after reset are checked for order and timing only. The frame after the power-down is held to the law like the others, because each row was reset in the slow frame more than 5 ms before its read. The sequencer's own bench adds five power-downs, one of them as short as the synchronisers allow and one with run falling in the wake-up wait, and its variants set WAKE_CYCLES to 0, 5, 300 and 1000. signoff's logic bench (`make -s logic-signoff`) runs the bench around the model, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset. On commit 1237b78 (`make -s logic-signoff`), with the model's typical parameters, every check passed, no output was unknown after reset (power_down included) and the reads lay within 0.020 mV of the law. In the bench's first run (`signoff sim signoff/column.toml logic` on commit 0d2ca5d) the reads lay within 0.004 mV of the law and the bench took 16 s. The planted fault fault_phase_overlap, with phi3 rising on the last cycle of the dark read, gave 2811 failed checks in run b4e24fd and 4062 when applied to a copy of commit 1237b78.
+The sequencer's bench runs logpv_sequencer with the column model in Icarus (tests/logic/logpv_column_tb.sv) for two fast frames and one slow frame of 5 ms, the slow speed being requested halfway through the second frame, with the rows lit from 10 pA to 10 nA. run falls halfway through the slow frame, the column stays powered down for 5 ms, and run rises again with fast mode requested for a fourth frame. A checker shared with the sequencer's own bench (tests/logic/logpv_sequencer_checker.sv) checks the row order, one-hot rows, that no two phases are high together and that a cycle separates them, the park step, the valid window, the speed change, the levels in power-down and the wake-up wait from the fall of power_down to the park step. Each read, sampled as valid rises and on its last cycle, must lie within 2 mV of the model's law. The model counts the sequencer's own reset as a pixel reset, so the reads of the first frame after reset are checked for order and timing only. The frame after the power-down is held to the law like the others, because each row was reset in the slow frame more than 5 ms before its read. The sequencer's own bench adds five power-downs, one of them as short as the synchronisers allow and one with run falling in the wake-up wait, and its variants set WAKE_CYCLES to 0, 5, 300 and 500. signoff's logic bench (`make -s logic-signoff`) runs the bench around the model, three short variants of the sequencer's own bench and the reset test, and prints the total of failures and the unknowns after reset. On commit 1237b78 (`make -s logic-signoff`), with the model's typical parameters, every check passed, no output was unknown after reset (power_down included) and the reads lay within 0.020 mV of the law. In the bench's first run (`signoff sim signoff/column.toml logic` on commit 0d2ca5d) the reads lay within 0.004 mV of the law and the bench took 16 s. The planted fault fault_phase_overlap, with phi3 rising on the last cycle of the dark read, gave 2811 failed checks in run b4e24fd and 4062 when applied to a copy of commit 1237b78.
 
 `make flow` (flow/run.sh) takes the sequencer with its default parameters through the kit's OpenROAD flow scripts on sky130hd at 50 MHz, five times its nominal clock, in build/flow. The flow repairs timing at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty corner with a 5% derate, early and late. The script then times the routed block with OpenSTA at each corner alone, from the flow's extracted parasitics, and counts the routing, antenna and unrepaired max slew, capacitance and fanout violations from the flow's reports (scripts/flow_report.py). With the power-down output (`make flow` on commit 1237b78) the block routed with no violation in 1240 cells (10,134 um2 of cells on a 33,326 um2 die), a worst setup slack of 9.38 ns (slow) and a worst hold slack of 0.110 ns (fast), and the flow itself took 162 s of wall time on two threads. The core is 25% full, because the router then needs fewer passes, and has a 4 um margin that keeps the pins clear of the power grid (doc/notes/flow-pin-strap-spacing.rst). doc/figures/logpv_sequencer.png shows the routed block of that run (`make figures`).
 
