@@ -174,16 +174,16 @@ The sample must start after valid rises and end before valid falls. The error be
 with a 4 pF sampling capacitor                      fast rows   fast last row slow rows   slow last row
 =================================================== =========== ============= =========== =============
 sampling time, least                                1.4 us      2.2 us        11 us       16 us
-sampling time, greatest (end of the valid window)   1.5 us      idle          15.8 us     idle
+sampling time, greatest (end of the valid window)   2.0 us      idle          15.8 us     idle
 shortest time to 1 mV (worst corner, ff_hot)        1.31 us     2.02 us       9.58 us     14.6 us
 sampled error at the least sampling time (worst)    -0.61 mV    -0.56 mV      -0.45 mV    -0.62 mV
 =================================================== =========== ============= =========== =============
 
-The largest sampling capacitance that settles within 1 mV inside a row's valid window is 4 pF in fast mode and 6 pF in slow mode (14.1 us at ff_hot, against 15.8 us). With 2 pF the shortest times are 0.77 us and 5.57 us for the rows and 1.25 us and 9.05 us for the last row. An ADC with a larger capacitor, such as the 8 pF of the class above, needs a buffer between out and its pin.
+The largest sampling capacitance that settles within 1 mV inside a row's valid window is 4 pF in fast mode (found with the earlier 1.5 us fast window, as the present 2.0 us window has not been swept) and 6 pF in slow mode (14.1 us at ff_hot, against 15.8 us). With 2 pF the shortest times are 0.77 us and 5.57 us for the rows and 1.25 us and 9.05 us for the last row. An ADC with a larger capacitor, such as the 8 pF of the class above, needs a buffer between out and its pin.
 
-The sampled error at the least sampling times is the row adc_error (bench benches/adc.sp), and its worst values above come from ``signoff sim signoff/column.toml adc`` at tt, ss_cold and ff_hot on commit aa631e5, all five cells extracted. The shortest times come from the same read with the switch held closed to the end of the window (benches/adc_settle.sp, run by ``signoff sim datasheet/adc.toml adc_settle`` at the three corners on the same commit, outside CI), as the time at which the error last leaves the 1 mV band. Both benches drive the column from sources with the row timing of the sequencer and read the row one frame after its reset.
+The sampled error at the least sampling times is the row adc_error (bench benches/adc.sp), and its worst values above come from run 6d2baa3 (all five cells extracted, the fast row of 20 signal and 16 dark cycles). The shortest times come from the same read with the switch held closed to the end of the window (benches/adc_settle.sp, run by ``signoff sim datasheet/adc.toml adc_settle`` at the three corners on commit aa631e5, outside CI), as the time at which the error last leaves the 1 mV band. That commit still had the earlier fast row of 15 signal and 10 dark cycles, which does not change how out recovers inside the window but made the fast window 0.5 us shorter. Both benches drive the column from sources with the row timing of the sequencer and read the row one frame after its reset.
 
-The row also held at the fourteen crossings of ``make crossings``, at worst -0.93 mV at ff, 1.62 V and 70 C for the fast rows (``signoff sim crossings/crossings.toml adc`` on commit 13bdb80).
+The row also held at the fourteen crossings of ``make crossings``, at worst -0.93 mV at ff, 1.62 V and 70 C for the fast rows (``signoff sim crossings/crossings.toml adc`` on commit 13bdb80, with the earlier fast row).
 
 Sequencer
 ---------

@@ -20,53 +20,55 @@ The user's reference is the datasheet, doc/datasheet.rst: pins, operating condit
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b4e24fd, called run b4e24fd below, which runs `signoff run` on the six configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure all five analog cells (logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias) are simulated from their extracted layouts. Only the kit's logic cells in the benches (row inverters and phase buffers) come from their SPICE netlists, and the wire loads between the cells are the estimates of spice/logpv_readout.spice, because the readout and column are not assembled yet. signoff's own table writes a figure of signoff/column.toml as met "on the schematic", because of those kit cells.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6d2baa3 with an empty HOME, called run 6d2baa3 below, which runs `signoff run` on the six configurations in signoff/. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors), and the worst value over the corners and modes is given. In every transistor figure all five analog cells (logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias) are simulated from their extracted layouts, each cell extracted on its own. No level above the cells is drawn yet, so the kit's logic cells in the benches (row inverters and phase buffers) come from their SPICE netlists, and the wire loads between the cells are the estimates of spice/logpv_readout.spice. signoff's own table writes a figure of signoff/column.toml as met "on the schematic", because of those kit cells.
 
 | row | limit | result (worst) | where | from |
 |---|---|---|---|---|
-| log_slope | 45 to 85 mV/decade | 56.6 to 70.9 mV/decade | ss_cold fast (least) | every analog cell extracted |
-| log_deviation | 12 mV or less | 1.30 mV | ss_cold fast | every analog cell extracted |
-| fpn_10p (sigma, 20 samples) | 3 mV or less | 0.90 mV | ff_hot slow | every analog cell extracted |
-| fpn_10n (sigma, 20 samples) | 3 mV or less | 1.40 mV | ss_cold fast | every analog cell extracted |
-| settle_fast | 1 us or less | 0.683 us | ss_cold | every analog cell extracted |
-| settle_slow | 10 us or less | 4.84 us | ss_cold | every analog cell extracted |
-| current_fast, iref included | 16 uA or less | 13.78 uA | tt | every analog cell extracted |
+| log_slope | 45 to 85 mV/decade | 57.6 to 70.9 mV/decade | ss_cold fast (least) | every analog cell extracted |
+| log_deviation | 12 mV or less | 1.74 mV | ss_cold fast | every analog cell extracted |
+| fpn_10p (sigma, 20 samples) | 3 mV or less | 0.87 mV | ff_hot slow | every analog cell extracted |
+| fpn_10n (sigma, 20 samples) | 3 mV or less | 1.01 mV | ss_cold fast | every analog cell extracted |
+| settle_fast | 1 us or less | 0.687 us | ss_cold | every analog cell extracted |
+| settle_slow | 10 us or less | 4.85 us | ss_cold | every analog cell extracted |
+| current_fast, iref included | 16 uA or less | 13.88 uA | tt | every analog cell extracted |
 | current_slow, iref included | 2.5 uA or less | 1.96 uA | tt | every analog cell extracted |
 | lag (stretch) | 5 mV or less | 0.122 mV | ss_cold | every analog cell extracted |
-| frame_read | 45 mV or more | 55.5 mV | ss_cold fast | every analog cell extracted, sequencer co-simulated |
-| column_read | 12 mV or less | 2.52 mV | tt | every analog cell extracted, sequencer co-simulated |
+| frame_read | 45 mV or more | 55.6 mV | ss_cold fast | every analog cell extracted, sequencer co-simulated |
+| column_read | 12 mV or less | 2.32 mV | tt | every analog cell extracted, sequencer co-simulated |
 | stability | 60 degrees or more | 84.0 degrees | ss_cold | every analog cell extracted |
 | logic_reset | 0 unknowns | 0 | Icarus | RTL |
 | model_match | 5 mV or less | 1.18 mV | ss_cold | model against every analog cell extracted |
 | logic_bench | 0 failures | 0 | Icarus | RTL with the column model |
 | flow_violations | 0 | 0 | routed block | OpenROAD flow, sky130hd |
-| flow_setup | 0 ns or more | 9.87 ns | slow corner | OpenROAD flow, 50 MHz, 5% derate |
-| flow_hold | 0 ns or more | 0.104 ns | fast corner | OpenROAD flow, 50 MHz, 5% derate |
-| selection_kick (own row) | within 6 mV | 4.59 mV | ff_hot fast | every analog cell extracted |
-| valid_hold (own row) | within 2 mV | -1.29 mV | ss_cold slow | every analog cell extracted, sequencer co-simulated |
-| row_memory (own row) | within 2 mV | **3.52 mV, missed** | ss_cold fast | every analog cell extracted |
-| idle_read (own row) | 5 mV or less | 0.54 mV | tt | every analog cell extracted |
+| flow_setup | 0 ns or more | 10.69 ns | slow corner | OpenROAD flow, 50 MHz, 5% derate |
+| flow_hold | 0 ns or more | 0.113 ns | fast corner | OpenROAD flow, 50 MHz, 5% derate |
+| selection_kick (own row) | within 6 mV | 4.58 mV | ff_hot fast | every analog cell extracted |
+| valid_hold (own row) | within 2 mV | -1.26 mV | ss_cold slow | every analog cell extracted, sequencer co-simulated |
+| row_memory (own row) | within 2 mV | -0.31 mV | ss_cold fast | every analog cell extracted |
+| idle_read (own row) | 5 mV or less | 0.48 mV | tt | every analog cell extracted |
+| adc_error (own row, 4 pF, 1 kohm) | within 1 mV | -0.62 mV | ff_hot slow, last row of a frame | every analog cell extracted |
+| power_down_current (own row) | 10 nA or less at tt | 1.88 nA | tt fast | every analog cell extracted |
+| power_down_out (own row) | within 1 mV of vss | -0.011 mV | ff_hot slow | every analog cell extracted |
+| wake_error (own row, 50 us wait) | within 2 mV | 0.65 mV | tt slow | every analog cell extracted |
 | strip_width (own row, each readout cell) | 50 um or less | 49.8 um | logpv_sample_hold | layout |
 
-Other figures of the same run: the lowest output-side fold node in evaluation is 1.16 V (ss_cold fast), and the drift of an unselected 10 pA pixel while three brighter rows are read is at most 0.10 mV. The model differs from the transistors by 0.55 mV at tt, 1.18 mV at ss_cold and 0.97 mV at ff_hot. The sequencer routed with 1289 cells (10,479 um2 of cells on a 34,518 um2 die), and its worst setup slack at the fast corner was 15.1 ns and its worst hold slack at the slow corner 0.291 ns.
+Other figures of the same run: the power-down current is 127 nA at ff_hot and 0.38 nA at ss_cold (printed, judged at tt only), the drift of an unselected 10 pA pixel while three brighter rows are read is at most 0.10 mV (ff_hot slow), and the model differs from the transistors by 0.95 mV at tt, 1.18 mV at ss_cold and 0.97 mV at ff_hot. The fast row is 5.0 us since the row-memory repair (Row timing, below), which also lowered fpn_10p at tt in fast mode from 0.69 to 0.40 mV.
 
-The five cell configurations (logpv_pixel, logpv_sample_hold, logpv_fpn, logpv_ota, logpv_bias) gave SIGNOFF PASS, and every drawn cell passed the light-shield check. signoff/column.toml gave SIGNOFF OPEN: every row was met except row_memory, which stands in signoff/pending. A 10 pA row read just after a 10 nA row reads 3.52 mV higher than in ascending order at ss_cold in fast mode, because col starts its signal read from C_sig's level of the previous row and the 1 us auto-zero has not quite settled from the previous output (doc/notes/row-memory.rst). In slow mode, and at tt and ff_hot, the row holds.
+All six configurations gave SIGNOFF PASS, and every drawn cell passed the light-shield check. The column configuration's three planted faults were caught: fault_phase_swap by log_slope (the output rises with light, down to -71.2 mV/decade), fault_follower_well by model_match (6.9 to 16.8 mV against 5 mV, 16.8 mV at ss_cold), and fault_phase_overlap by logic_bench (4062 failed checks). The follower-well fault changes the pixel's schematic and its layout script alike, so that LVS matches and the extracted pixel carries it. The layout fault fault_missing_via was caught by lvs in signoff/logpv_fpn.toml.
 
-The column configuration's three planted faults were caught: fault_phase_swap by log_slope (the output rises with light, down to -71.2 mV/decade), fault_follower_well by model_match (6.9, 10.4 and 16.8 mV at ff_hot, tt and ss_cold, against 5 mV), and fault_phase_overlap by logic_bench (2811 failed checks). The follower-well fault changes the pixel's schematic and its layout script alike, so that LVS matches and the extracted pixel carries it. The layout fault fault_missing_via was caught by lvs in signoff/logpv_fpn.toml.
-
-signoff/pending lists row_memory and the follower-load dummies of logpv_sample_hold, which still stand in guard rings of their own. The CPU time of each bench run of run b4e24fd is in doc/cpu_time.rst. The whole of .ci/run took 12.1 minutes on 8 cores.
+signoff/pending lists what is not built yet: the readout strip, the column macro with its LEF, the sounder light-shield check that comes with them, the 16-column array, and the follower-load dummies of logpv_sample_hold, which still stand in guard rings of their own. The CPU time of each bench run of run 6d2baa3 is in doc/cpu_time.rst. The whole of .ci/run took 16.1 minutes on 8 cores.
 
 ## Drawn cells
 
-Each drawn cell is one Magic script in layout/, which places the kit's devices through Magic's sky130 generators and wires them by hand. Each has its own configuration (signoff/CELL.toml, kind analog), which lists all five drawn cells with their layouts and judges the cell's row on the extracted netlists. All five passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run b4e24fd.
+Each drawn cell is one Magic script in layout/, which places the kit's devices through Magic's sky130 generators and wires them by hand. Each has its own configuration (signoff/CELL.toml, kind analog), which lists all five drawn cells with their layouts and judges the cell's row on the extracted netlists. All five passed DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction in run 6d2baa3.
 
 | cell | width x height | area | wiring capacitance | row (worst of three corners) | picture |
 |---|---|---|---|---|---|
-| logpv_pixel | 25.0 x 16.0 um | 400 um2 | 39.6 fF | log_slope 56.7 to 70.9 mV/decade | doc/figures/logpv_pixel.png |
-| logpv_sample_hold | 49.8 x 115.2 um | 5740 um2 | 409 fF | settle_fast 0.684 us | doc/figures/logpv_sample_hold.png |
-| logpv_fpn | 48.9 x 45.0 um | 2201 um2 | 180 fF | settle_fast 0.684 us | doc/figures/logpv_fpn.png |
-| logpv_ota | 43.8 x 52.4 um | 2293 um2 | 311 fF | stability 84.0 degrees | doc/figures/logpv_ota.png |
-| logpv_bias | 84.0 x 16.5 um | 1386 um2 | 123 fF | settle_slow 4.83 us | doc/figures/logpv_bias.png |
+| logpv_pixel | 25.0 x 16.0 um | 400 um2 | 39.5 fF | log_slope 57.6 to 70.9 mV/decade | doc/figures/logpv_pixel.png |
+| logpv_sample_hold | 49.8 x 115.2 um | 5740 um2 | 409 fF | settle_fast 0.687 us | doc/figures/logpv_sample_hold.png |
+| logpv_fpn | 48.9 x 45.0 um | 2201 um2 | 180 fF | settle_fast 0.687 us | doc/figures/logpv_fpn.png |
+| logpv_ota | 43.8 x 52.4 um | 2293 um2 | 317 fF | stability 84.0 degrees | doc/figures/logpv_ota.png |
+| logpv_bias | 84.0 x 16.5 um | 1386 um2 | 146 fF | settle_slow 4.84 us | doc/figures/logpv_bias.png |
 
 Areas, wiring capacitance and the widths of the readout cells are signoff's figures (CELL.area_um2, CELL.wiring_fF, CELL.width_um). The other sizes are the cells' boxes. The pictures are made by `make figures` (scripts/layout_figure.py) from the GDS that the scripts write.
 
@@ -80,7 +82,7 @@ The readout cells (logpv_sample_hold, logpv_fpn, logpv_ota) are each under 50 um
 
 ## Model
 
-model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog model of the column, written for the sequencer's bench in Icarus. It reads out = vcm - G g (V_oc + V_kick - I R_reset) + V_os, with the diode's open-circuit voltage over temperature, a selection kick that the diode drains within phi1, the reset switch's drop, and a follower and readout gain with a second-order term each. It follows each row's pd from its last reset and samples col at the phase edges. out follows vcm plus its offset through phi2, as the auto-zeroed circuit does, and settles in evaluation from there with the slew rate and time constant of the mode. The model bench (scripts/model_bench.py, row model_match) fits every parameter at each corner from block simulations of the drawn cells (benches/model_pixel.sp, model_kick.sp, model_readout.sp, whose last evaluation is sampled every 10 ns for the settling fit), runs the model at the seven transfer points in both modes, and compares it with the transistor transfer of the same corner. model/params/tt.txt holds the typical parameters of run b4e24fd, and `make model-records` writes doc/model_records.rst from them. A unit test compares the model's out through phi2 and evaluation with a transistor waveform of the frame bench at tt (tests/cases/frame_wave_tt.txt).
+model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog model of the column, written for the sequencer's bench in Icarus. It reads out = vcm - G g (V_oc + V_kick - I R_reset) + V_os, with the diode's open-circuit voltage over temperature, a selection kick that the diode drains within phi1, the reset switch's drop, and a follower and readout gain with a second-order term each. It follows each row's pd from its last reset and samples col at the phase edges. out follows vcm plus its offset through phi2, as the auto-zeroed circuit does, and settles in evaluation from there with the slew rate and time constant of the mode. The model bench (scripts/model_bench.py, row model_match) fits every parameter at each corner from block simulations of the drawn cells (benches/model_pixel.sp, model_kick.sp, model_readout.sp, whose last evaluation is sampled every 10 ns for the settling fit), runs the model at the seven transfer points in both modes, and compares it with the transistor transfer of the same corner. model/params/tt.txt holds the typical parameters of run 6d2baa3, and `make model-records` writes doc/model_records.rst from them. A unit test compares the model's out through phi2 and evaluation with a transistor waveform of the frame bench at tt (tests/cases/frame_wave_tt.txt).
 
 ## Ports of logpv_column
 
