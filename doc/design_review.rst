@@ -218,7 +218,7 @@ The drawn core, the model and the datasheet were reviewed again after run 07ba21
      - lvs of logpv_fpn and logpv_sample_hold
      - partly: the load dummies still stand in their own guard rings (signoff/pending)
 
-The column with all five cells drawn and shielded was reviewed again as an analog layout and integration review, aimed at what would stop the cells from being assembled into the column macro and the 16-column array. F4 and F5 change circuits that the macro assembles and are fixed here. The others belong to the macro and stay open until it is drawn (signoff/pending). Status is as of the run named in the README.
+The column with all five cells drawn and shielded was reviewed again as an analog layout and integration review, aimed at what would stop the cells from being assembled into the column macro and the 16-column array. F4 and F5 change what the macro assembles and are fixed here, F4 in the row timing and F5 in the valid window, with no change to a cell. The others belong to the macro and the array and stay open until they are drawn (signoff/pending). Status is as of run 6d2baa3 (the README).
 
 .. list-table::
    :header-rows: 1
@@ -253,13 +253,13 @@ The column with all five cells drawn and shielded was reviewed again as an analo
      - serious
      - The nodes at the end of each phase, in each order, showed that C_dark carries the previous row: the crowbar leaves drk at the previous row's mid level, and the 1 us dark read left 1.6 to 2.7 mV of its settling. The fast signal read is now 20 cycles and the dark read 16 (a 5.0 us row), in the sequencer, its checker, the benches and the model's testbenches (doc/notes/row-memory.rst).
      - row_memory, at three corners in both modes
-     - fixed
+     - fixed, -0.31 mV at worst (ss_cold fast) in run 6d2baa3
    * - F5
      - An ADC's emptied sampling capacitor, switched onto out inside the valid window, read 94 to 207 mV low in slow mode at every corner.
      - serious
      - In slow mode valid rose five cycles before phi3 fell, so the sample started while the crowbar still joined C_sig and C_dark, and phi3's fall froze the disturbance into them. valid now rises as phi3 falls in both modes and falls as phi3 falls at a frame's start (doc/notes/adc-sampling.rst). benches/adc.sp samples out as a microcontroller's SAR ADC does, and the datasheet states the sampling capacitance and time for each speed.
-     - adc_error (the project's own row, 1 mV), at three corners in both modes
-     - fixed
+     - adc_error (the project's own row, 1 mV), at three corners in both modes, for a row and for the last row of a frame
+     - fixed, -0.62 mV at worst (ff_hot slow, last row) in run 6d2baa3
    * - F6
      - One bias generator loaded by 16 columns settles slowly after a speed change: 20 us after a change to slow mode the fold sources are still 33% high.
      - minor
