@@ -72,7 +72,7 @@ clock of logpv_sequencer                    10 MHz
 frame period                                5 ms                    shorter frames were not simulated
 =========================== =============== ======= =============== ======================================
 
-The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). The short benches also ran at the crossings of these ranges (ss and ff at both supplies and temperatures, sf and fs at 1.62 V, and ss and ff with their passives reversed), where every row was met (doc/crossings.rst, make crossings on commit d24a78c).
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high resistors and capacitors) and ff_hot (1.98 V, 70 C, low resistors and capacitors). The short benches also ran at the crossings of these ranges (ss and ff at both supplies and temperatures, sf and fs at 1.62 V, and ss and ff with their passives reversed), where every row but adc_error was met (ADC interface).
 
 Electrical characteristics
 --------------------------
@@ -103,13 +103,13 @@ flow_violations  routing, DRC and antenna violations of the routed sequencer
 flow_setup       worst setup slack of the routed sequencer at the slow and fast corners, 5% derate
 flow_hold        worst hold slack of the routed sequencer at the slow and fast corners, 5% derate
 selection_kick   lift of a 10 pA pixel's pd from before its selection to the end of phi1
-valid_hold       largest move of out through the valid window, from the fall of phi3 across the next phi1
+valid_hold       largest move of out from one clock cycle after valid rises across the next phi1
 row_memory       every read of rows lit in descending and alternating order, less the ascending read at the same photocurrent
 idle_read        first read of a 10 pA row after a long idle, against the read one frame later
 adc_error        sampled error of an empty 4 pF ADC capacitor on a 10 pA row, at the least sampling times of the ADC interface
 ================ ==========================================================================================================
 
-column_read and the two current rows ran at tt only. lag is a stretch row and gates nothing. row_memory is a row of the project's own and is not met at ss_cold in fast mode: a 10 pA read after a 10 nA row lies 3.5 mV from the same read in ascending order (doc/notes/row-memory.rst). In slow mode it stays within 0.21 mV.
+column_read and the two current rows ran at tt only. lag is a stretch row and gates nothing. row_memory is a row of the project's own and is met in both modes.
 
 Transfer
 ~~~~~~~~
@@ -162,23 +162,23 @@ gap before the next row's phi1                  1            5
 row                                             50 (5.0 us)  380 (38 us)
 =============================================== ============ =============
 
-valid rises as phi3 falls at the end of evaluation, when out is settled, and falls when the next phi2 rises. The last row of a frame keeps phi3 high through the idle, and its valid falls at the next frame's start, as phi3 falls or the speed changes. An ADC may sample out while valid is high, within the limits of the ADC interface below, and row gives the row that is on out. The fast reads are long enough for col and C_dark to settle from whatever row came before, so a read does not depend on the light of the previous row (row_memory, doc/notes/row-memory.rst). A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle, or as power_down falls. A pixel is exposed for one frame between its reset and its next read.
+valid rises as phi3 falls at the end of evaluation, and out steps as the crowbar switch opens, within the next clock cycle in fast mode. valid falls when the next phi2 rises. The last row of a frame keeps phi3 high through the idle, and its valid falls at the next frame's start, as phi3 falls or the speed changes. At 70 C, junction leakage onto the held sig and drk node moves the last row's out by more than valid_hold's 2 mV over a 5 ms idle, so the last row must be sampled early in its window, as the other rows are. An ADC may sample out while valid is high, within the limits of the ADC interface below, and row gives the row that is on out. The fast reads are long enough for col and C_dark to settle from whatever row came before, so a read does not depend on the light of the previous row (row_memory, doc/notes/row-memory.rst). A speed change takes effect at the next frame boundary, after SETTLE_CYCLES for the bias to settle, or as power_down falls. A pixel is exposed for one frame between its reset and its next read.
 
 ADC interface
 ~~~~~~~~~~~~~
 
 out is sampled directly by the microcontroller's SAR ADC. The ADC closes a switch between the pin and its sampling capacitor for the sampling time, and the OTA must then recharge the capacitor from whatever level the previous conversion left on it. In slow mode the OTA can deliver only about 0.6 uA, its tail current, so the sampling time must grow with the capacitance. The figures assume the class of the general-purpose 12-bit ADC of the STM32F1 microcontrollers (Cortex-M3): a sampling switch of 1 kohm, a sampling capacitor of at most 8 pF, and sampling times of 1.5 to 239.5 ADC clocks, which are 0.107 to 17.1 us at 14 MHz (STM32F103x8 and STM32F103xB datasheet, Electrical characteristics, section 12-bit ADC characteristics).
 
-The sample must start after valid rises and end before valid falls. The error below is the capacitor's voltage as the switch opens, less out of the same read with no ADC, for a capacitor emptied to vss before the switch closes and a switch that closes two clock cycles (0.2 us) after valid rises. It is largest for a 10 pA row, whose out is the highest of the signal range. The last row of a frame needs a longer sampling time, because phi3 stays high after it and the OTA then drives out with a smaller feedback factor, but its valid window lasts through the idle part of the frame.
+The sample must start at least one clock cycle after valid rises and end before valid falls. The error below is the capacitor's voltage as the switch opens, less out of the same read with no ADC, for a capacitor emptied to vss before the switch closes and a switch that closes two clock cycles (0.2 us) after valid rises. It is largest for a 10 pA row, whose out is the highest of the signal range. The last row of a frame needs a longer sampling time, because phi3 stays high after it and the OTA then drives out with a smaller feedback factor, and it must be sampled early in its window (Row timing).
 
-=================================================== =========== ============= =========== =============
-with a 4 pF sampling capacitor                      fast rows   fast last row slow rows   slow last row
-=================================================== =========== ============= =========== =============
-sampling time, least                                1.4 us      2.2 us        11 us       16 us
-sampling time, greatest (end of the valid window)   2.0 us      idle          15.8 us     idle
-shortest time to 1 mV (worst corner, ff_hot)        1.31 us     2.02 us       9.58 us     14.6 us
-sampled error at the least sampling time (worst)    -0.79 mV    -0.65 mV      -0.52 mV    -0.70 mV
-=================================================== =========== ============= =========== =============
+=================================================== =========== ============================== =========== ==============================
+with a 4 pF sampling capacitor                      fast rows   fast last row                  slow rows   slow last row
+=================================================== =========== ============================== =========== ==============================
+sampling time, least                                1.4 us      2.2 us                         11 us       16 us
+sampling time, greatest (end of the valid window)   2.0 us      early in the idle (Row timing) 15.8 us     early in the idle (Row timing)
+shortest time to 1 mV (worst corner, ff_hot)        1.31 us     2.02 us                        9.58 us     14.6 us
+sampled error at the least sampling time (worst)    -0.79 mV    -0.65 mV                       -0.52 mV    -0.70 mV
+=================================================== =========== ============================== =========== ==============================
 
 The largest sampling capacitance that settles within 1 mV inside a row's valid window is 4 pF in fast mode (found with the earlier 1.5 us fast window, as the present 2.0 us window has not been swept) and 6 pF in slow mode (14.1 us at ff_hot, against 15.8 us). With 2 pF the shortest times are 0.77 us and 5.57 us for the rows and 1.25 us and 9.05 us for the last row. An ADC with a larger capacitor, such as the 8 pF of the class above, needs a buffer between out and its pin.
 

@@ -112,7 +112,7 @@ model/logpv_column.sv (module logpv_column_model) is a real-number SystemVerilog
 | phi1, phi2, phi3 | in | signal read, dark read with auto-zero, evaluation; never two high together |
 | sel0 to sel63, rst0 to rst63 | in | row select and pixel reset, 1.8 V logic |
 | pd0 to pd63 | analog | photodiode anodes (the diode cathode is on vss) |
-| out | out | compensated output, valid from the end of evaluation until the next phi2, a frame's start or a change of speed |
+| out | out | compensated output, valid from one clock cycle after the end of evaluation until the next phi2, a frame's start or a change of speed; the last row of a frame must be sampled early in its window (Row timing in the datasheet) |
 | col | analog | column line, brought out so that the benches and an array can load it (the specification's 1 pF) |
 
 ## Row timing
