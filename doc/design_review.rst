@@ -53,7 +53,7 @@ The plan was reviewed before any design work by reading and hand calculation, an
      - With evaluation as the last step of a row, valid lasts one cycle.
      - minor
      - valid runs from the end of evaluation until the next phi2 rises.
-     - Icarus bench (width and position of valid), frame (valid_hold, the largest move of out from one clock cycle after valid rises across the next phi1)
+     - Icarus bench (width and position of valid), frame (valid_hold)
      - fixed
    * - R8
      - A select pfet in the follower's well forward-biases when a bright row lifts col above a dim pixel's source.
@@ -99,7 +99,7 @@ The plan for the drawn core was reviewed the same way, against the first circuit
      - A phase line beside C_dark's bottom plate (x) couples about 70 aF per um, and with x isolated after phi2 each 1.8 V edge moves out by about 4 mV a fF inside the valid window.
      - serious
      - In logpv_sample_hold the phase and load-control lines run on the logic side, each beside its complement and at least 12 um from the capacitor array, over a metal1 vss sheet under the array. In logpv_fpn x is a short stack from the auto-zero switch to C_f. The extracted coupling of any phase line to x is under 0.07 fF. Adding the hold row also showed the crowbar switch's own injection (2.2 mV at ff_hot slow), fixed by a half-size dummy (doc/notes/crowbar-injection.rst).
-     - valid_hold, the project's own row (frame.hold_mv within 2 mV from one clock cycle after valid rises across the next phi1)
+     - valid_hold, the project's own row (frame.hold_mv, 2 mV)
      - fixed, valid_hold at most -1.32 mV at the corners and -1.71 mV at the crossings
    * - D3
      - A constant selection kick in the model puts it about 6.4 mV off at 10 nA, because the kick decays through the diode in 0.17 us at 10 nA and stays at 10 pA.
@@ -285,8 +285,8 @@ The column with all five cells drawn and shielded was reviewed again as an analo
      - the lef check of logpv_column
      - fixed in run 191d3c2
    * - F10
-     - The datasheet let an ADC sample the last row through the idle (leakage at 70 C moves it past 2 mV) and from valid's rise (crowbar step).
+     - The datasheet allowed sampling the last row through the idle (70 C leakage moves it past 2 mV) and from valid's rise (crowbar step).
      - minor
      - Sample one clock after valid rises; last row early.
-     - none
+     - valid_hold; idle unbenched
      - datasheet fixed
